@@ -1,0 +1,70 @@
+* carrier.sp: rd_carrier start-up from ON and steady operation
+
+*------------------------------------------------------------------------------
+* Supply and inputs
+*------------------------------------------------------------------------------
+Vsupply    supply  0      {vdd}
+Rsupply    supply  VDD    1
+Csupply    VDD     0      1u
+
+Von        on_src  0      PWL(0 0 5u 0 5.02u {vdd})
+Ron        on_src  ON     1k
+
+* rd_bias sinks IBCAR only while ON is high
+Ibias      IBCAR   0      PWL(0 0 5u 0 5.1u 5u)
+
+*------------------------------------------------------------------------------
+* Device under test and loads
+*------------------------------------------------------------------------------
+Xdut       TRI CLK CLKBAD VCM IBCAR ON VDD 0 rd_carrier
+
+Ctri       TRI     0      170f
+Cclk       CLK     0      20f
+Cclkbad    CLKBAD  0      10f
+Cvcm       VCM     0      1p
+
+*------------------------------------------------------------------------------
+* Run and measurements
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+save supply TRI CLK CLKBAD VCM ON vsupply#branch
+tran 2n 45u
+
+let vdd_value = v(supply)[0]
+let half = vdd_value / 2
+
+meas tran t_on      when v(ON)=$&half rise=1
+meas tran t_clk     when v(CLK)=$&half rise=1
+meas tran t_peak    when v(CLK)=$&half fall=1
+meas tran t_good    when v(CLKBAD)=$&half fall=1
+meas tran t_start   when v(CLK)=$&half rise=1 td=20u
+meas tran t_stop    when v(CLK)=$&half rise=9 td=20u
+meas tran t_fall    when v(CLK)=$&half fall=1 td=$&t_start
+meas tran t_rise2   when v(CLK)=$&half rise=1 td=$&t_fall
+meas tran tri_low   min v(TRI) from=$&t_start to=$&t_stop
+meas tran tri_high  max v(TRI) from=$&t_start to=$&t_stop
+meas tran vcm_mean  avg v(VCM) from=$&t_start to=$&t_stop
+meas tran vcm_low   min v(VCM) from=$&t_start to=$&t_stop
+meas tran vcm_high  max v(VCM) from=$&t_start to=$&t_stop
+meas tran bad_max   max v(CLKBAD) from=$&t_start to=$&t_stop
+meas tran i_supply  avg vsupply#branch from=$&t_start to=$&t_stop
+
+let frequency_khz = 8e-3 / (t_stop - t_start)
+let tri_min_over_vdd = tri_low / vdd_value
+let tri_max_over_vdd = tri_high / vdd_value
+let tri_span_over_vdd = (tri_high - tri_low) / vdd_value
+let clk_duty = (t_fall - t_start) / (t_rise2 - t_start)
+let first_clk_rise_us = 1e6 * (t_clk - t_on)
+let first_clk_fall_us = 1e6 * (t_peak - t_on)
+let clkbad_fall_us = 1e6 * (t_good - t_on)
+let clkbad_max_running_v = bad_max
+let vcm_over_vdd = vcm_mean / vdd_value
+let vcm_ripple_mv = 1e3 * (vcm_high - vcm_low)
+let supply_current_ua = -1e6 * i_supply
+print frequency_khz tri_min_over_vdd tri_max_over_vdd tri_span_over_vdd clk_duty
+print first_clk_rise_us first_clk_fall_us clkbad_fall_us clkbad_max_running_v
+print vcm_over_vdd vcm_ripple_mv supply_current_ua
+.endc
+
+.end

@@ -1,0 +1,47 @@
+* ==============================================================================
+* pins.spice: pin conditions of the whole-circuit testbenches
+* ==============================================================================
+* The including deck sets sig_dc, sig_amp, sig_freq (differential source
+* voltages), en_at (EN rise) and test_on (TEST level, 0 or 1).
+
+* ------------------------------------------------------------------------------
+* Supplies through 1 ohm, 1 uF at the pins
+* ------------------------------------------------------------------------------
+VDDS   vdds   0 {vdd}
+RVDD   vdds   vdd    1
+CVDD   vdd    0      1u
+VPVDDS pvdds  0 {vdd}
+RPVDD  pvdds  pvdd   1
+CPVDD  pvdd   0      1u
+RVSS   vss    0      1
+CVSS   vss    0      1u
+RPVSS  pvss   0      1
+CPVSS  pvss   0      1u
+
+* ------------------------------------------------------------------------------
+* Audio sources behind 10 kohm, common mode VDD/2
+* ------------------------------------------------------------------------------
+VSP sp 0 dc {vdd/2 + sig_dc/2} sin({vdd/2 + sig_dc/2} {sig_amp/2} {sig_freq} 0 0 0)
+VSN sn 0 dc {vdd/2 - sig_dc/2} sin({vdd/2 - sig_dc/2} {sig_amp/2} {sig_freq} 0 0 180)
+RSP sp inp 10k
+RSN sn inn 10k
+
+* ------------------------------------------------------------------------------
+* Receiver: 200 ohm in series with 2 mH
+* ------------------------------------------------------------------------------
+VLOAD outp load1 0
+RLOAD load1 load2 200
+LLOAD load2 outn 2m
+
+* ------------------------------------------------------------------------------
+* Control, bias and tester
+* ------------------------------------------------------------------------------
+VEN   en   0 pwl(0 0 {en_at} 0 {en_at + 20n} {vdd})
+VTST  test 0 {test_on * vdd}
+IBIAS vdd  ibias 5u
+VREFS vrefs 0 {vdd/2}
+RREF  vrefs vref 1k
+RMET  vtest vref 10meg
+CMET  vtest vref 100p
+
+XDUT inp inn outp outn en test vtest vref ibias vdd vss pvdd pvss ridgedrive

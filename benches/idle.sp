@@ -1,0 +1,24 @@
+ridgedrive idle: inputs shorted, whole circuit
+.param sig_dc=0 sig_amp=0 sig_freq=1k en_at=5u test_on=0
+.include $ROOT/benches/common/pins.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(outp) v(outn) i(vload) i(vdds) i(vpvdds) v(vdd) v(pvdd) v(en) v(xdut.mute) v(xdut.clk) v(xdut.intp) v(xdut.intn)
+tran 10n 250u
+let vdiff = v(outp) - v(outn)
+let iload = i(vload)
+let idd = -i(vdds)
+let ipdd = -i(vpvdds)
+let mute = v(xdut.mute)
+let clk = v(xdut.clk)
+let intp = v(xdut.intp)
+let intn = v(xdut.intn)
+let en = v(en)
+let outp = v(outp)
+wrdata wave.dat vdiff outp iload idd ipdd mute clk intp intn en
+.endc
+.end

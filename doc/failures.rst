@@ -1,0 +1,59 @@
+.. ==============================================================================
+.. failures.rst: design failures met, with cause and fix
+.. ==============================================================================
+
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that
+closed it. The runs named are single benches at single corners.
+
+1. Loop integrator offset sigma of 6.0 mV
+-----------------------------------------
+
+offset_mc at tt gave a bridge offset sigma of 6.03 mV over 30 samples, so
+three sigma alone spent 18 mV of the 25 mV row. The kit's nfet_01v8_lvt
+carries both its own and the nfet_01v8 threshold mismatch term (about
+6.4 mV um in all), twice what the plan assumed, and the 64 um2 input devices
+gave 1.1 mV of input sigma, times the noise gain of 5. The input pair was
+grown to 320 um2 a side (4 x w=20 l=4) and the folding sources and sinks to
+longer units. offset_mc at tt then gave 2.72 mV.
+
+2. Bridge-leg shoot-through on short command glitches
+-----------------------------------------------------
+
+The first bridge leg delayed both edges of each switch gate through the same
+RC, so a command glitch shorter than the RC turned both switches on at once
+(the gate overlap figure of blk_bridge_leg_edge read 1514 mV at tt). A clear
+device across each delay capacitor now blocks the opposite switch at once and
+delays only the release. The overlap now reads 166 mV to 236 mV over the four
+corners, which is gate kick-back from the switching output, not conduction.
+
+3. Carrier watchdog released by a drifting comparator after bias loss
+---------------------------------------------------------------------
+
+At slow_hot, with IBCAR removed, the unbiased window comparators drifted and
+gave a false CLK edge about 24 us later, which dropped CLKBAD with the carrier
+dead. A bias check (a 1/16 copy of IBCAR against a watchdog reference) now
+forces CLKBAD high within 0.2 us of a lost bias current.
+
+4. Carrier amplitude and duty
+-----------------------------
+
+The first carrier gave a span of 0.311 VDD (3.7% over) because the high
+threshold comparator took about 30 ns. Its loads went to L = 0.5. Its duty was
+0.5125 at tt because the discharge mirror ran about 5% strong through Vds
+differences along the chain, and the sink was narrowed from 2.0 um to 1.9 um.
+The watchdog timeout first spread from 2.9 to 8.7 periods over corners through
+a narrow-width threshold shift in a 6.4 um to 0.42 um mirror, and now uses
+unit devices (4.2 to 7.4 periods).
+
+5. PWM comparator edge mismatch
+-------------------------------
+
+The first comparator's output inverter had a threshold unrelated to the
+balance level of its summing node, which gave 10 ns to 12 ns between rising
+and falling delays at the slow corners. The inverter was rebuilt from the
+mirror unit devices, which brought the mismatch to about 8 ns at the slow
+corners and about 2 ns at tt. The rest is a systematic offset near 1 mV at the
+slow corners and is still open (see the pending list).

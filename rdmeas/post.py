@@ -1,0 +1,207 @@
+# ==============================================================================
+# post.py: figures of the whole-circuit testbenches
+# ==============================================================================
+"""Run as `python3 -m rdmeas.post BENCH` after a deck has written its tables
+in $SIGNOFF_DIR. Prints "name = value" lines."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, power, spectrum, window
+from .waveform import MeasurementError, read_wrdata
+
+SETTLE_AFTER_MUTE = 50e-6       # 5 L/R of the receiver
+RLOAD = 200.0
+FULL_SCALE = 0.35
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply_voltage():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def emit(lines, name, value, fmt="{:.4f}"):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    lines.append(f"{name} = {fmt.format(value)}")
+
+
+# ------------------------------------------------------------------------------
+# Shared steps
+# ------------------------------------------------------------------------------
+def carrier_edges(wave, vdd):
+    edges = window.crossings(wave["time"], wave["clk"], vdd / 2, rising=True)
+    if len(edges) < 3:
+        raise MeasurementError("the carrier clock does not run")
+    return edges
+
+
+def enable_time(wave, vdd):
+    return window.first_crossing(wave["time"], wave["en"], vdd / 2, rising=True)
+
+
+def mute_release(wave, vdd, after):
+    return window.first_crossing(wave["time"], wave["mute"], vdd / 2, rising=False, after=after)
+
+
+def settled_window(wave, vdd, periods):
+    """Window of whole carrier periods from MUTE falling plus 5 L/R."""
+    t_en = enable_time(wave, vdd)
+    t_mute = mute_release(wave, vdd, t_en)
+    edges = carrier_edges(wave, vdd)
+    t0, t1, count = window.period_window(edges, t_mute + SETTLE_AFTER_MUTE, periods=periods)
+    return t_en, t_mute, edges, t0, t1, count
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+def idle(folder, vdd):
+    names = ["vdiff", "outp", "iload", "idd", "ipdd", "mute", "clk", "intp", "intn", "en"]
+    wave = read_wrdata(folder / "wave.dat", names)
+    time = wave["time"]
+    t_en, t_mute, edges, t0, t1, count = settled_window(wave, vdd, 40)
+    lines = []
+    offset = window.mean_over(time, wave["vdiff"], t0, t1)
+    emit(lines, "vout_offset_mv", offset * 1e3)
+    emit(lines, "idd_ua", window.mean_over(time, wave["idd"] + wave["ipdd"], t0, t1) * 1e6, "{:.3f}")
+
+    run_edges = edges[(edges >= t_mute) & (edges <= t1)]
+    means = window.period_means(time, wave["vdiff"], run_edges)
+    settled = window.settle_time(run_edges, means, offset, 5e-3)
+    emit(lines, "startup_us", (settled - t_en) * 1e6, "{:.2f}")
+
+    start = (time >= t_en) & (time <= t0)
+    emit(lines, "pop_mv", float(np.max(np.abs(wave["iload"][start]))) * RLOAD * 1e3, "{:.3f}")
+    emit(lines, "cm_step_mv", common_mode_step(wave, vdd, t0, t1) * 1e3, "{:.3f}")
+    emit(lines, "window_start_us", t0 * 1e6, "{:.2f}")
+    emit(lines, "window_periods", count, "{:d}")
+    return lines
+
+
+def common_mode_step(wave, vdd, t0, t1, before=20e-9, after=200e-9):
+    """Largest move of the integrator output common mode across an in-phase bridge edge."""
+    time = wave["time"]
+    cm = 0.5 * (wave["intp"] + wave["intn"])
+    edges = window.crossings(time, wave["outp"], vdd / 2, rising=False)
+    edges = np.concatenate((edges, window.crossings(time, wave["outp"], vdd / 2, rising=True)))
+    edges = edges[(edges - before >= t0) & (edges + after <= t1)]
+    if len(edges) == 0:
+        raise MeasurementError("no carrier edge inside the window")
+    steps = np.interp(edges + after, time, cm) - np.interp(edges - before, time, cm)
+    return float(np.max(np.abs(steps)))
+
+
+def testpin(folder, vdd):
+    names = ["vdiff", "reading", "ben", "clk", "en"]
+    results = []
+    for case in ("pos", "neg"):
+        wave = read_wrdata(folder / f"wave_{case}.dat", names)
+        time = wave["time"]
+        t_en = enable_time(wave, vdd)
+        t_ben = window.first_crossing(time, wave["ben"], vdd / 2, rising=True, after=t_en)
+        edges = carrier_edges(wave, vdd)
+        t0, t1, count = window.period_window(edges, t_ben + 150e-6, last=20)
+        offset = window.mean_over(time, wave["vdiff"], t0, t1)
+        reading = window.mean_over(time, wave["reading"], t0, t1) / 8.0
+        results.append((case, offset, reading, t0, count))
+    lines = []
+    for case, offset, reading, t0, count in results:
+        emit(lines, f"offset_{case}_mv", offset * 1e3)
+        emit(lines, f"reading_{case}_mv", reading * 1e3)
+        emit(lines, f"window_{case}_start_us", t0 * 1e6, "{:.2f}")
+    errors = [reading - offset for _, offset, reading, _, _ in results]
+    emit(lines, "reading_error_mv", worst(errors) * 1e3)
+    emit(lines, "window_periods", results[0][4], "{:d}")
+    return lines
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if len(values) == 0:
+        raise MeasurementError("nothing to pick a worst from")
+    return max(values, key=abs)
+
+
+def fullscale(folder, vdd):
+    names = ["vdiff", "vin", "iload", "pdd", "mute", "clk", "en"]
+    wave = read_wrdata(folder / "wave.dat", names)
+    time = wave["time"]
+    _, _, _, t0, t1, count = settled_window(wave, vdd, 40)
+    lines = []
+    vin = window.mean_over(time, wave["vin"], t0, t1)
+    if abs(vin) < 0.5 * FULL_SCALE:
+        raise MeasurementError(f"input {vin:.3f} V is not a full-scale input")
+    emit(lines, "gain", window.mean_over(time, wave["vdiff"], t0, t1) / vin)
+    load = window.mean_over(time, wave["iload"] ** 2 * RLOAD, t0, t1)
+    supply = window.mean_over(time, wave["pdd"], t0, t1)
+    emit(lines, "efficiency_pct", power.efficiency(load, supply), "{:.3f}")
+    emit(lines, "load_mw", load * 1e3)
+    emit(lines, "supply_mw", supply * 1e3)
+    emit(lines, "window_start_us", t0 * 1e6, "{:.2f}")
+    emit(lines, "window_periods", count, "{:d}")
+    return lines
+
+
+def tone(folder, vdd, frequency=4e3):
+    names = ["vdiff", "vin", "iload", "mute", "clk", "en"]
+    wave = read_wrdata(folder / "wave.dat", names)
+    time = wave["time"]
+    t_en = enable_time(wave, vdd)
+    t_mute = mute_release(wave, vdd, t_en)
+    t0 = t_mute + SETTLE_AFTER_MUTE
+    lines = []
+    g = spectrum.gain(time, wave["vin"], wave["vdiff"], frequency, t0)
+    emit(lines, "gain_db", 20 * np.log10(abs(g)))
+    emit(lines, "thd_pct", 100 * spectrum.thd(time, wave["iload"], frequency, t0), "{:.4f}")
+    emit(lines, "input_peak_v", abs(spectrum.fourier(time, wave["vin"], frequency, t0)))
+    emit(lines, "window_start_us", t0 * 1e6, "{:.2f}")
+    emit(lines, "window_periods", 1, "{:d}")
+    return lines
+
+
+def loop_table(folder):
+    wave = read_wrdata(folder / "loop.dat", ["loop_re", "loop_im"], scale="frequency")
+    return wave["frequency"], wave["loop_re"] + 1j * wave["loop_im"]
+
+
+def ac_loop(folder, vdd):
+    frequency, gain = loop_table(folder)
+    ugf, margin = loop.phase_margin(frequency, gain)
+    lines = []
+    emit(lines, "pm_deg", margin, "{:.2f}")
+    emit(lines, "ugf_khz", ugf / 1e3, "{:.2f}")
+    emit(lines, "dc_loop_db", 20 * np.log10(abs(gain[0])), "{:.2f}")
+    return lines
+
+
+BENCHES = {"idle": idle, "testpin": testpin, "fullscale": fullscale, "tone4k": tone,
+           "cmfb_ac": ac_loop, "sense_ac": ac_loop}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m rdmeas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        lines = BENCHES[argv[1]](run_dir(), supply_voltage())
+    except MeasurementError as err:
+        print(f"measurement failed: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
