@@ -6,9 +6,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all build sizing typical test signoff check bench clean
+.PHONY: all setup build sizing typical test signoff check bench clean
 
 all: build
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ------------------------------------------------------------------------------
 # Build
@@ -23,7 +26,7 @@ build/sizing/gmid.csv: sizing/gmid.py sizing/kit.py
 # ------------------------------------------------------------------------------
 # Whole amplifier at typical
 # ------------------------------------------------------------------------------
-typical: build
+typical: setup build
 	for bench in idle tone4k fullscale; do \
 	  signoff sim signoff/ridgedrive.toml $$bench --corner tt || exit 1; \
 	done
@@ -35,7 +38,7 @@ bench: build
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

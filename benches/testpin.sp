@@ -6,8 +6,8 @@ ridgedrive testpin: test mode, bridge offset forced to +25 mV and -25 mV
 * Offset forcing
 * ------------------------------------------------------------------------------
 * 62.5 nA drawn from one summing node moves the bridge by 62.5 nA x 400 kohm
-* = 25 mV. The runs swap the node, so a dead, reversed or wrong-gain sense path
-* reads far from one of the two offsets.
+* = 25 mV, negative from the INP node and positive from the INN node. A dead,
+* reversed or wrong-gain sense path reads far from one of the two offsets.
 IFORCEA xdut.xint.sa 0 62.5n
 IFORCEB xdut.xint.sb 0 0
 
@@ -23,7 +23,7 @@ let reading = v(vtest) - v(vref)
 let ben = v(xdut.ben)
 let clk = v(xdut.clk)
 let en = v(en)
-wrdata wave_pos.dat vdiff reading ben clk en
+wrdata wave_neg.dat vdiff reading ben clk en
 destroy all
 alter IFORCEA 0
 alter IFORCEB 62.5n
@@ -33,6 +33,6 @@ let reading = v(vtest) - v(vref)
 let ben = v(xdut.ben)
 let clk = v(xdut.clk)
 let en = v(en)
-wrdata wave_neg.dat vdiff reading ben clk en
+wrdata wave_pos.dat vdiff reading ben clk en
 .endc
 .end

@@ -34,9 +34,9 @@ XRINB9 rinb8 inb   VSS sky130_fd_pr__res_high_po w=1 l=29.8
 * ------------------------------------------------------------------------------
 * Mute switches at the summing-node end
 * ------------------------------------------------------------------------------
-* lvt at VDD/2 source: about 0.4 kohm at slow_cold, counted in Rin
-XMMUTEA ina  mute_n sa VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMMUTEB inb  mute_n sb VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* lvt w=20 at a VDD/2 source: 0.37 kohm at tt, 0.7 kohm at slow_cold, counted in Rin
+XMMUTEA ina  mute_n sa VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMMUTEB inb  mute_n sb VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------------------
 * Feedback resistors, 40 units each side
@@ -127,8 +127,8 @@ XRFBB40 rfbb39 sb     VSS sky130_fd_pr__res_high_po w=1 l=29.8
 * Test replica, 10 units each side to a common node
 * ------------------------------------------------------------------------------
 * Replica of Rin + Rs, so the offset sees the in-use noise gain of 5
-XMREPA sa mute repa VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMREPB sb mute repb VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMREPA sa mute repa VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMREPB sb mute repb VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 XRREPA1  repa   rrepa1 VSS sky130_fd_pr__res_high_po w=1 l=29.8
 XRREPA2  rrepa1 rrepa2 VSS sky130_fd_pr__res_high_po w=1 l=29.8

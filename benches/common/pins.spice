@@ -44,4 +44,5 @@ RREF  vrefs vref 1k
 RMET  vtest vref 10meg
 CMET  vtest vref 100p
 
+.include $ROOT/cells/ridgedrive.spice
 XDUT inp inn outp outn en test vtest vref ibias vdd vss pvdd pvss ridgedrive

@@ -1,0 +1,122 @@
+.. ==============================================================================
+.. design_review.rst: findings of the plan review and their fixes
+.. ==============================================================================
+
+Design review
+=============
+
+1. Scope
+--------
+
+The plan was reviewed before design by reviewers who had only the
+specification, the plan and the locked limits, working concrete cases by hand.
+A second reading of the plan added case S1. Each finding below gives the
+failing case, its severity, the fix and the run that covers it. A run marked
+"not built" does not exist yet and stands on the pending list.
+
+2. Findings
+-----------
+
+The table lists every finding with its present cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - R1
+     - A fullscale window fixed to a 150 us run had no settled 40-period
+       stretch once the mute opened late, so gain and efficiency were read on
+       a rising receiver current.
+     - serious
+     - idle and fullscale run 250 us, tone4k 400 us. Every window is counted
+       in whole carrier periods from MUTE falling plus 50 us (5 L/R).
+     - idle, fullscale and tone4k print window_start_us and window_periods.
+       The window picker has unit tests with known signals.
+   * - R2
+     - At slow_cold the carrier spans 0.56 V to 1.04 V, which no single input
+       pair type resolves, so a comparator misses a threshold and CLK stops.
+     - serious
+     - PWM comparators have nfet_01v8_lvt and pfet_01v8_lvt pairs in
+       parallel. The window comparator has a PMOS pair at the low threshold
+       and an NMOS pair at the high one. Input devices are named in each
+       netlist.
+     - blk_pwm_comparator_edge and blk_carrier at slow_cold, outside CI.
+       main_gain and startup run at slow_cold in CI.
+   * - R3
+     - model_agreement is judged at every corner, but only tone4k at tt gave
+       a transistor gain at 4 kHz.
+     - serious
+     - agree simulates the whole circuit at 4 kHz and the model at the same
+       corner.
+     - Not built (model).
+   * - R4
+     - A series mute switch between the pin and Rin swings with the audio and
+       is off for part of the swing at slow_cold, giving 0.6% to 3.5% THD.
+     - serious
+     - The mute switches sit at the summing-node end of Rin (nfet_01v8_lvt,
+       counted in Rin). Test mode joins the summing nodes through matching
+       switches and 100 kohm replicas of Rin + Rs.
+     - tone4k prints thd_pct of its period on transistors. testpin reads the
+       offset through the replica noise gain.
+   * - R5
+     - In-phase bridge edges step 2.25 uA a side into the summing nodes, move
+       the integrator output common mode and shift the second leg's crossing.
+     - serious
+     - Matched lvt MOS capacitors of 25 pF (2 Cint) at each summing node and
+       a resistive-sense CMFB. The target is under 5 mV of output
+       common-mode move at an edge.
+     - idle prints cm_step_mv (open, see the pending list). cmfb_ac runs with
+       Rin, Rfb, Cint, the common-mode capacitors and both comparators in
+       place.
+   * - R6
+     - BEN rose while RST still shorted Cint, so the bridge ran open loop for
+       8 periods and showed the comparator offsets across the receiver.
+     - serious
+     - BEN rises and RST falls on the same edge. The sequencer adds 8 periods
+       of mute after that valley.
+     - idle prints pop_mv of the transistor start-up. enable_pop on the model
+       is not built.
+   * - R7
+     - EN gated bias and carrier directly, so the shutdown steps could not
+       run and a leg could stay high with no bias.
+     - serious
+     - ON is EN or the sequencer's busy state. A clock watchdog raises CLKBAD
+       after about 4 missing periods, and with bias lost at once, which takes
+       the legs low.
+     - blk_carrier_edge shows CLKBAD on a stopped clock and on lost IBCAR.
+       seq_bench and a whole-circuit run without IBIAS are not built.
+   * - R8
+     - A supply ramping with EN high left the sequencer's flip-flops in
+       random states with the loop open.
+     - serious
+     - CLKBAD is the asynchronous reset, high at power-up until the carrier
+       runs, released through a two-flop synchroniser.
+     - Not built (sequencer, seq_reset, supply-ramp run).
+   * - R9
+     - Gain read at the pins is Rfb / Rin = 4.44 and fails main_gain.
+     - minor
+     - Gain and full scale are defined against the source voltages behind the
+       10 kohm resistors.
+     - tone4k and fullscale read the source nodes.
+   * - R10
+     - The shortest full-scale pulse is a 97 ns command from a triangle tip
+       only 20 mV past the integrator output, and lost width clips silently.
+     - minor
+     - The comparator and chain are qualified with a 90 ns command at 20 mV
+       overdrive at slow_hot and slow_cold.
+     - blk_pwm_comparator and blk_bridge_leg_edge at both corners, outside
+       CI, each block alone.
+   * - S1
+     - testpin ran the symmetric circuit with the input muted, so a bridge
+       offset near zero let a dead, reversed or wrong-gain sense path pass.
+     - serious
+     - testpin forces the bridge offset to +25 mV and then -25 mV with a
+       62.5 nA bench current drawn from one summing node, and reports the
+       larger reading error.
+     - testpin; the picker of the larger error has unit tests with dead,
+       reversed and unequal cases.
