@@ -1,6 +1,6 @@
 ridgedrive offset_mc: bridge differential at which the integrator balances
-* The bridge pins are driven from the bench and swept. The loop would settle
-* where INTP = INTN, so that crossing is the bridge offset of this sample.
+* The bridge pins are driven from the bench and searched. The loop would settle
+* where INTP = INTN, so that balance is the bridge offset of this sample.
 
 VDD   vdd  0 {vdd}
 VCMS  vcms 0 {vdd/2}
@@ -25,10 +25,44 @@ CLN intn 0 120f
 
 .control
 set num_threads=1
-dc VBD -0.1 0.1 0.1m
-let balance = v(intp) - v(intn)
-meas dc vbridge when balance=0
-let vout_offset_mv = vbridge*1000
-print vout_offset_mv
+
+* Bisection on the bridge differential: a DC sweep crosses the saturated
+* region point by point with gmin stepping and takes minutes at slow corners.
+* Every vector is made before the first op, so it stays in the constant plot
+* across the operating points.
+let lo = -0.1
+let hi = 0.1
+let mid = 0
+let step = 0
+let balance = 0
+let balance_lo = 0
+let balance_hi = 0
+let bracketed = 0
+let vout_offset_mv = 0
+alter VBD dc = lo
+op
+let balance_lo = v(intp) - v(intn)
+alter VBD dc = hi
+op
+let balance_hi = v(intp) - v(intn)
+let bracketed = balance_lo * balance_hi lt 0
+if bracketed
+  while step < 22
+    let mid = (lo + hi) / 2
+    alter VBD dc = mid
+    op
+    let balance = v(intp) - v(intn)
+    if balance * balance_lo gt 0
+      let lo = mid
+    else
+      let hi = mid
+    end
+    let step = step + 1
+  end
+  let vout_offset_mv = 1000 * (lo + hi) / 2
+  print vout_offset_mv
+else
+  echo "offset_mc: the integrator does not balance between -100 mV and +100 mV"
+end
 .endc
 .end
