@@ -165,19 +165,31 @@ XCINTB2 INTP sb sky130_fd_pr__cap_mim_m3_1 w=39.5 l=39.5
 XCINTB3 INTP sb sky130_fd_pr__cap_mim_m3_1 w=39.5 l=39.5
 XCINTB4 INTP sb sky130_fd_pr__cap_mim_m3_1 w=39.5 l=39.5
 
-* lvt MOS capacitors, about 25 pF a side, carry the in-phase bridge edges
+* lvt MOS capacitors, about 50 pF a side, carry the in-phase bridge edges
 XCCMA1 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCCMA2 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCCMA3 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCCMA4 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCCMA5 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCCMA6 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMA7 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMA8 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMA9 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMA10 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMA11 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMA12 VSS sa VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCCMB1 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCCMB2 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCCMB3 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCCMB4 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCCMB5 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCCMB6 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMB7 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMB8 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMB9 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMB10 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMB11 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCCMB12 VSS sb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=12.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ------------------------------------------------------------------------------
 * Reset switches across Cint

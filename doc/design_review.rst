@@ -67,9 +67,9 @@ The table lists every finding with its present cover.
      - In-phase bridge edges step 2.25 uA a side into the summing nodes, move
        the integrator output common mode and shift the second leg's crossing.
      - serious
-     - Matched lvt MOS capacitors of 25 pF (2 Cint) at each summing node and
-       a resistive-sense CMFB. The target is under 5 mV of output
-       common-mode move at an edge.
+     - Matched lvt MOS capacitors at each summing node, 50 pF (4 Cint) after
+       the first cut gave 26 mV with 25 pF, and a resistive-sense CMFB. The
+       target is under 5 mV of output common-mode move at an edge.
      - idle prints cm_step_mv (open, see the pending list). cmfb_ac runs with
        Rin, Rfb, Cint, the common-mode capacitors and both comparators in
        place.

@@ -56,4 +56,44 @@ balance level of its summing node, which gave 10 ns to 12 ns between rising
 and falling delays at the slow corners. The inverter was rebuilt from the
 mirror unit devices, which brought the mismatch to about 8 ns at the slow
 corners and about 2 ns at tt. The rest is a systematic offset near 1 mV at the
-slow corners and is still open (see the pending list).
+slow corners. It sits behind the integrator's gain and shifts both legs alike,
+and it is left as it is in the first cut.
+
+6. Common-mode feedback pole from long sinks
+--------------------------------------------
+
+Sinks of w=4.4 l=16, drawn long for matching, put 2.7 pF on the CMFB diode
+node, a pole near 500 kHz, and cmfb_ac fell to 39 deg at fast_cold. The sinks
+went back to w=2.2 l=8, which costs about 0.7 mV of bridge offset sigma in
+quadrature, and cmfb_ac returned to 67 deg to 72 deg.
+
+7. Balance search stalled at the slow corners
+---------------------------------------------
+
+offset_mc first swept the bridge differential from -100 mV to +100 mV in
+0.1 mV steps. Outside a few mV the integrator outputs saturate, and every
+point then needed gmin stepping, so a sample took over two minutes at
+slow_cold against two seconds at tt. The search is now a bisection of
+operating points, 24 of them, which takes under two seconds at every corner
+and gives the same balance to 10 uV on the sample tried.
+
+8. Integrator common-mode move at in-phase edges
+------------------------------------------------
+
+idle printed 26.2 mV at tt (21 mV to 32 mV over the corners) against the
+plan's 5 mV. After an edge the output common mode settles to a plateau of
+I/G, where I is the share of the 4.5 uA edge current that flows through Cint
+and G is the common-mode transconductance, the sink current times the gm/ID of
+the error pair (about 100 uS a side). Each attempt was run with idle at tt.
+
+- The common-mode capacitors went from 25 pF to 50 pF a side, which cut I to
+  0.86 uA: 14.5 mV.
+- The sinks went from 5 uA to 7.5 uA a side with a wider error pair, which
+  raised G to about 130 uS: 12.1 mV, at 8 uA more and a bridge offset sigma of
+  3.46 mV against 2.87 mV at tt.
+
+tone4k at tt read 0.242% THD at the start, 0.202% after the first step and
+0.209% after the second, so the second step was taken back and the design
+keeps the 50 pF capacitors with 5 uA sinks. 5 mV needs about 350 uS, or some 15 uA of sink current a side, or the
+differential-difference PWM comparators that the plan names as the fallback.
+The figure stays on the pending list.

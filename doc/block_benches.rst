@@ -1,0 +1,106 @@
+.. ==============================================================================
+.. block_benches.rst: block testbench figures at the locked corners
+.. ==============================================================================
+
+Block testbenches
+=================
+
+1. Runs
+-------
+
+Each block has its own testbenches in ``benches/blocks/``, run outside CI with
+``signoff sim signoff/ridgedrive.toml BENCH --corner CORNER`` on the schematic
+of the first cut. The figures below were printed by those runs at the four
+locked corners. They are first-cut figures. The crossings of the
+specification's ranges (slow and cold, fast and hot at low supply, passives
+against transistors) and mismatch were not run on the blocks yet.
+
+2. rd_carrier
+-------------
+
+blk_carrier starts the carrier from ON and measures it in steady state.
+blk_carrier_edge stops the clock and removes IBCAR to show the watchdog.
+
+=========== ========= ========== ========== ========= ============= ==========
+Corner      f (kHz)   min / VDD  max / VDD  CLK duty  CLKBAD falls  I (uA)
+=========== ========= ========== ========== ========= ============= ==========
+tt          394.6     0.347      0.653      0.499     2.76 us       27.6
+slow_cold   384.1     0.347      0.653      0.493     2.83 us       25.1
+slow_hot    387.6     0.347      0.654      0.494     2.79 us       25.3
+fast_cold   410.7     0.347      0.653      0.504     2.67 us       30.6
+=========== ========= ========== ========== ========= ============= ==========
+
+With the clock held, CLKBAD rises after 4.2 to 7.4 periods, and with IBCAR
+removed it rises within 0.19 us. With ON low the block draws 0.02 uA to
+0.03 uA.
+
+3. rd_pwm_comparator
+--------------------
+
+blk_pwm_comparator passes a triangle tip 20 mV beyond a DC input near the top
+and near the bottom of the carrier range, which gives an output pulse of about
+90 ns. The width error is the output pulse against the ideal crossing width.
+
+=========== =============== =============== ================ ==========
+Corner      rise delay (ns) fall delay (ns) width error (ns) I (uA)
+=========== =============== =============== ================ ==========
+tt          19.4            16.7            +2.7 / -1.3      15.5
+slow_cold   23.6            15.5            +8.1 / -7.2      14.1
+slow_hot    24.2            15.9            +8.2 / -7.3      15.0
+fast_cold   14.9            18.1            -3.2 / +5.3      16.2
+=========== =============== =============== ================ ==========
+
+The rising and falling delays differ by up to 9 ns at the slow corners. The
+cause is a systematic input offset of about 1 mV that moves with the corner.
+It sits behind the integrator's gain and acts on both legs alike.
+
+4. rd_bridge_leg
+----------------
+
+blk_bridge_leg runs two legs with the receiver between them, in phase at idle
+and in anti-phase at 95% and 5% duty. Dead time is measured between the two
+switch gates at 0.4 V from their source rails.
+
+=========== ============== ============= ================ ============
+Corner      dead time (ns) delay (ns)    idle I, a leg    efficiency
+=========== ============== ============= ================ ============
+tt          5.9 / 6.1      6.4 / 7.1     3.9 uA           97.5%
+slow_hot    8.4 / 8.0      9.3 / 9.4     3.4 uA           96.9%
+slow_cold   8.2 / 8.8      9.2 / 10.4    3.3 uA           97.0%
+fast_cold   4.1 / 4.5      4.3 / 5.4     5.1 uA           98.0%
+=========== ============== ============= ================ ============
+
+blk_bridge_leg_edge passes 90 ns high and low pulses within 1.3 ns of their
+width at every corner, and takes OUT low within 12.2 ns of BEN falling.
+
+5. rd_sense
+-----------
+
+blk_sense drives SP and SN with in-phase 400 kHz squares whose averages
+differ by +25 mV and -25 mV, and reads VTEST over the last 20 periods after
+350 us. blk_sense_edge measures the buffer's loop gain with the tester's load.
+
+=========== ================== ============= ========== ============== ===========
+Corner      reading error (mV) ripple (mV)   PM (deg)   I, SEN high    I, SEN low
+=========== ================== ============= ========== ============== ===========
+tt          0.13               0.12 / 0.33   106.2      21.1 uA        0.005 uA
+slow_cold   0.02               0.10 / 0.27   113.7      20.4 uA        0.003 uA
+slow_hot    0.07               0.11 / 0.26   108.9      20.6 uA        0.005 uA
+fast_cold   0.22               0.14 / 0.42   100.8      21.6 uA        0.024 uA
+=========== ================== ============= ========== ============== ===========
+
+With SEN low the block draws 1.2 uA to 2.0 uA from the bridge outputs at idle
+(mean of the magnitude), through the 1.2 Mohm first resistors.
+
+6. rd_integrator
+----------------
+
+blk_integrator closes the loop through the averaged bridge model and prints
+the OTA bias and the averaged loop gain.
+
+=========== ============ ============= ============== ==========
+Corner      UGF (kHz)    loop at 1 kHz fold node (V)  I (uA)
+=========== ============ ============= ============== ==========
+tt          95.6         38.7 dB       1.45           40.3
+slow_cold   77.8         37.3 dB       1.29           40.1
+=========== ============ ============= ============== ==========

@@ -39,7 +39,7 @@ top level `cells/ridgedrive.spice` only connects them.
 
 | Cell | Contents |
 |---|---|
-| rd_integrator | res_high_po array (Rin, Rfb, test replica), mute switches at the summing nodes, folded-cascode OTA with nfet_01v8_lvt inputs and resistive-sense CMFB, cap_mim_m3_1 Cint, lvt MOS common-mode capacitors, reset switches |
+| rd_integrator | res_high_po array (Rin, Rfb, test replica), mute switches at the summing nodes, folded-cascode OTA with nfet_01v8_lvt inputs and resistive-sense CMFB, cap_mim_m3_1 Cint of 12.5 pF, 50 pF lvt MOS common-mode capacitors, reset switches |
 | rd_carrier | current-steered integrator on a MIM capacitor, window comparator (PMOS pair low, NMOS pair high), NOR latch, VDD ladder for thresholds and VCM, clock watchdog with bias-loss check |
 | rd_pwm_comparator | continuous comparator with nfet_01v8_lvt and pfet_01v8_lvt pairs in parallel, one a leg |
 | rd_bridge_leg | non-overlap logic with immediate blocking, tapered drivers on PVDD, 2 ohm NMOS and 3 ohm PMOS switches |
@@ -49,32 +49,42 @@ top level `cells/ridgedrive.spice` only connects them.
 
 ## 3. Results
 
-The table gives the figures of the locked rows on transistors at the typical
-corner (tt, 1.8 V, 27 C). Each figure was made by `signoff sim
-signoff/ridgedrive.toml BENCH --corner tt` on the schematic with estimated wire
-loads, and the run column names the bench. Figures at the other corners are in
-the report of `signoff run`, and the rows still open are listed in
-`signoff/pending`.
+The table gives the worst figure of each locked row over the four locked corners
+(tt, slow_hot, slow_cold, fast_cold), on transistors from the schematic with
+estimated wire loads and junction areas. Every figure comes from one run of
+`signoff run signoff/ridgedrive.toml` on the committed design, and the bench
+column names the testbench that printed it. Its verdict was SIGNOFF OPEN once
+the rows below the table were listed as pending.
 
-| Row | Limit | Figure at tt | Run |
-|---|---|---|---|
-| bridge_offset_mean | within 25 mV | 0.0003 mV | idle |
-| bridge_offset_sigma | 8.333 mV max | 2.87 mV (30 samples) | offset_mc |
-| test_pin_error_mean | within 5 mV | -0.33 mV (offsets forced to -24.6 mV and +25.0 mV) | testpin |
-| test_pin_error_sigma | 1.667 mV max | 0.62 mV (30 samples) | testpin_mc |
-| quiescent_current | 250 uA max | 116.4 uA | idle |
-| main_gain_typical | 11.79 dB to 12.29 dB | 11.88 dB | tone4k |
-| main_gain | 3.8 to 4.2 | 3.951 | fullscale |
-| efficiency (row at slow_hot) | 80% min | 95.4% at tt | fullscale |
-| loop_phase_margin | 45 deg min | 81.0 deg (UGF 95 kHz, modulator delay 21 ns) | loop_ac |
-| cmfb_phase_margin | 45 deg min | 68.9 deg | cmfb_ac |
-| sense_phase_margin | 45 deg min | 106.7 deg | sense_ac |
-| startup | 200 us max | 3.85 us | idle |
+| Row | Limit | Worst figure | Where | Bench |
+|---|---|---|---|---|
+| bridge_offset_mean | within 25 mV | -0.012 mV | fast_cold | idle |
+| bridge_offset_sigma | 8.333 mV max | 2.92 mV (30 samples) | slow_hot | offset_mc |
+| bridge offset, mean + 3 sigma | 25 mV max | 8.78 mV | goal | idle, offset_mc |
+| test_pin_error_mean | within 5 mV | 0.65 mV | slow_hot | testpin |
+| test_pin_error_sigma | 1.667 mV max | 0.64 mV (30 samples) | fast_cold | testpin_mc |
+| test pin, mean + 3 sigma | 5 mV max | 2.57 mV | goal | testpin, testpin_mc |
+| efficiency | 80% min | 95.4% | slow_hot | fullscale |
+| quiescent_current | 250 uA max | 116.8 uA | tt | idle |
+| loop_phase_margin | 45 deg min | 79.5 deg | fast_cold | loop_ac |
+| main_gain_typical | 11.79 dB to 12.29 dB | 11.97 dB | tt | tone4k |
+| main_gain | 3.8 to 4.2 | 3.900 (3.900 to 4.010) | fast_cold | fullscale |
+| cmfb_phase_margin | 45 deg min | 67.2 deg | fast_cold | cmfb_ac |
+| sense_phase_margin | 45 deg min | 101.7 deg | fast_cold | sense_ac |
+| startup | 200 us max | 4.0 us | slow_cold | idle |
 
-The whole circuit takes 1.73 s of CPU a carrier period at tt, measured on
-tone4k (400 us, 160 periods, 277 s on one thread), against the plan's 1.5 s.
-idle takes 1.31 s a period. tone4k also prints a THD of 0.24% for its measured
-period on transistors.
+The model rows (thd, model_agreement) and the logic rows wait for the
+real-number model and the sequencer, and stand in `signoff/pending` with the
+other parts not built yet. The planted fault (the common-mode sense capacitors
+returned to VSS) drops cmfb_ac to 7 deg to 8 deg at every corner and is caught.
+
+Two figures of the plan are not met yet and are listed in `signoff/pending`.
+The integrator output common mode moves 21 mV to 32 mV at an in-phase bridge
+edge (idle, cm_step_mv) against the plan's 5 mV. The whole circuit takes 1.88 s
+of CPU a carrier period at tt, measured on tone4k (`signoff sim
+signoff/ridgedrive.toml tone4k --corner tt`, 300 s for 400 us or 160 periods on
+one thread), against the plan's 1.5 s. The same tone4k run prints a THD of
+0.24% for its measured period on transistors.
 
 ## 4. Set-up and use
 
