@@ -83,6 +83,7 @@ def idle(folder, vdd):
     emit(lines, "startup_us", (settled - t_en) * 1e6, "{:.2f}")
 
     start = (time >= t_en) & (time <= t0)
+    emit(lines, "startup_peak_mv", float(np.max(np.abs(wave["vdiff"][start]))) * 1e3, "{:.3f}")
     emit(lines, "pop_mv", float(np.max(np.abs(wave["iload"][start]))) * RLOAD * 1e3, "{:.3f}")
     emit(lines, "cm_step_mv", common_mode_step(wave, vdd, t0, t1) * 1e3, "{:.3f}")
     emit(lines, "window_start_us", t0 * 1e6, "{:.2f}")

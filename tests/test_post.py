@@ -50,7 +50,7 @@ def test_idle_figures(tmp_path):
     settle = np.where(time < 40e-6, 0.2, offset)
     rec["vdiff"] = settle
     rec["outp"] = square(time, PERIOD, start=1.6e-6)
-    rec["iload"] = settle / 200.0
+    rec["iload"] = settle / 400.0
     rec["idd"] = time * 0 + 150e-6
     rec["ipdd"] = time * 0 + 20e-6
     rec["intp"] = time * 0 + 0.9
@@ -60,7 +60,8 @@ def test_idle_figures(tmp_path):
     assert float(figures["vout_offset_mv"]) == pytest.approx(3.0, abs=1e-3)
     assert float(figures["idd_ua"]) == pytest.approx(170.0, rel=1e-4)
     assert float(figures["startup_us"]) == pytest.approx(36.0, abs=2.6)
-    assert float(figures["pop_mv"]) == pytest.approx(200.0, rel=1e-3)
+    assert float(figures["pop_mv"]) == pytest.approx(100.0, rel=1e-3)
+    assert float(figures["startup_peak_mv"]) == pytest.approx(200.0, rel=1e-3)
     assert float(figures["window_start_us"]) >= 70.0
     assert figures["window_periods"] == "40"
 

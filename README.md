@@ -33,7 +33,7 @@ each comparator drives one half of the H-bridge.
 
 ## 2. Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`, sized from gm/ID and
+Each block is one SPICE subcircuit in `cells/`, kept by hand and sized from gm/ID and
 inverter delay tables that `sizing/gmid.py` makes from the PDK's own devices. The
 top level `cells/ridgedrive.spice` only connects them.
 
@@ -52,39 +52,42 @@ top level `cells/ridgedrive.spice` only connects them.
 The table gives the worst figure of each locked row over the four locked corners
 (tt, slow_hot, slow_cold, fast_cold), on transistors from the schematic with
 estimated wire loads and junction areas. Every figure comes from one run of
-`signoff run signoff/ridgedrive.toml` on the committed design, and the bench
-column names the testbench that printed it. Its verdict was SIGNOFF OPEN once
-the rows below the table were listed as pending.
+`.ci/run` (`make check`, then `signoff run signoff/ridgedrive.toml`) on a clean
+clone of the committed design with 50 pF common-mode capacitors, and the bench
+column names the testbench that printed it. That run ended SIGNOFF OPEN, with
+every failing item on the pending list, in 18 minutes on 8 cores.
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| bridge_offset_mean | within 25 mV | -0.012 mV | fast_cold | idle |
-| bridge_offset_sigma | 8.333 mV max | 2.92 mV (30 samples) | slow_hot | offset_mc |
-| bridge offset, mean + 3 sigma | 25 mV max | 8.78 mV | goal | idle, offset_mc |
-| test_pin_error_mean | within 5 mV | 0.65 mV | slow_hot | testpin |
+| bridge_offset_mean | within 25 mV | -0.036 mV | fast_cold | idle |
+| bridge_offset_sigma | 8.333 mV max | 2.57 mV (30 samples) | slow_cold | offset_mc |
+| bridge offset, mean + 3 sigma | 25 mV max | 7.73 mV | goal | idle, offset_mc |
+| test_pin_error_mean | within 5 mV | -0.26 mV | slow_hot | testpin |
 | test_pin_error_sigma | 1.667 mV max | 0.64 mV (30 samples) | fast_cold | testpin_mc |
-| test pin, mean + 3 sigma | 5 mV max | 2.57 mV | goal | testpin, testpin_mc |
-| efficiency | 80% min | 95.4% | slow_hot | fullscale |
-| quiescent_current | 250 uA max | 116.8 uA | tt | idle |
-| loop_phase_margin | 45 deg min | 79.5 deg | fast_cold | loop_ac |
-| main_gain_typical | 11.79 dB to 12.29 dB | 11.97 dB | tt | tone4k |
-| main_gain | 3.8 to 4.2 | 3.900 (3.900 to 4.010) | fast_cold | fullscale |
-| cmfb_phase_margin | 45 deg min | 67.2 deg | fast_cold | cmfb_ac |
+| test pin, mean + 3 sigma | 5 mV max | 2.18 mV | goal | testpin, testpin_mc |
+| efficiency | 80% min | 95.3% | slow_hot | fullscale |
+| quiescent_current | 250 uA max | 117.0 uA | tt | idle |
+| loop_phase_margin | 45 deg min | 74.0 deg | fast_cold | loop_ac |
+| main_gain_typical | 11.79 dB to 12.29 dB | 11.98 dB | tt | tone4k |
+| main_gain | 3.8 to 4.2 | 3.900 (3.900 to 4.011) | fast_cold | fullscale |
+| cmfb_phase_margin | 45 deg min | 70.2 deg | fast_cold | cmfb_ac |
 | sense_phase_margin | 45 deg min | 101.7 deg | fast_cold | sense_ac |
 | startup | 200 us max | 4.0 us | slow_cold | idle |
 
 The model rows (thd, model_agreement) and the logic rows wait for the
 real-number model and the sequencer, and stand in `signoff/pending` with the
 other parts not built yet. The planted fault (the common-mode sense capacitors
-returned to VSS) drops cmfb_ac to 7 deg to 8 deg at every corner and is caught.
+returned to VSS) drops cmfb_ac to 10 deg to 11 deg at every corner and is
+caught.
 
 Two figures of the plan are not met yet and are listed in `signoff/pending`.
-The integrator output common mode moves 21 mV to 32 mV at an in-phase bridge
-edge (idle, cm_step_mv) against the plan's 5 mV. The whole circuit takes 1.88 s
-of CPU a carrier period at tt, measured on tone4k (`signoff sim
-signoff/ridgedrive.toml tone4k --corner tt`, 300 s for 400 us or 160 periods on
-one thread), against the plan's 1.5 s. The same tone4k run prints a THD of
-0.24% for its measured period on transistors.
+The integrator output common mode moves 11.7 mV to 17.7 mV at an in-phase
+bridge edge (idle, cm_step_mv, same run) against the plan's 5 mV. The whole
+circuit takes 1.88 s of CPU a carrier period at tt, measured on tone4k
+(`signoff sim signoff/ridgedrive.toml tone4k --corner tt`, 300 s for 400 us or
+160 periods on one thread, with 25 pF common-mode capacitors), against the
+plan's 1.5 s. tone4k prints a THD of 0.20% for its measured period on
+transistors at tt.
 
 ## 4. Set-up and use
 
