@@ -101,6 +101,6 @@ the OTA bias and the averaged loop gain.
 =========== ============ ============= ============== ==========
 Corner      UGF (kHz)    loop at 1 kHz fold node (V)  I (uA)
 =========== ============ ============= ============== ==========
-tt          95.6         38.7 dB       1.45           40.3
-slow_cold   77.8         37.3 dB       1.29           40.1
+tt          94.0         38.6 dB       1.45           40.3
+slow_cold   76.8         37.2 dB       1.29           40.0
 =========== ============ ============= ============== ==========

@@ -83,10 +83,10 @@ caught.
 Two figures of the plan are not met yet and are listed in `signoff/pending`.
 The integrator output common mode moves 11.7 mV to 17.7 mV at an in-phase
 bridge edge (idle, cm_step_mv, same run) against the plan's 5 mV. The whole
-circuit takes 1.88 s of CPU a carrier period at tt, measured on tone4k
-(`signoff sim signoff/ridgedrive.toml tone4k --corner tt`, 300 s for 400 us or
-160 periods on one thread, with 25 pF common-mode capacitors), against the
-plan's 1.5 s. tone4k prints a THD of 0.20% for its measured period on
+circuit takes 2.0 s of CPU a carrier period at tt, measured on tone4k
+(`signoff sim signoff/ridgedrive.toml tone4k --corner tt`, 322 s of CPU for
+400 us or 160 periods on one thread, model loading included), against the
+plan's 1.5 s. idle takes about 1.3 s a period. tone4k prints a THD of 0.20% for its measured period on
 transistors at tt.
 
 ## 4. Set-up and use
