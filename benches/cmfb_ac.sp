@@ -28,12 +28,13 @@ CLN cmpn 0 20f
 .control
 set num_threads=1
 ac dec 20 100 100meg
-let loop = v(xdut.cms)/(v(vcms) - v(xdut.cms))
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata loop.dat loop_re loop_im
+let feedback_re = real(v(xdut.cms))
+let feedback_im = imag(v(xdut.cms))
+let drive_re = real(v(vcms))
+let drive_im = imag(v(vcms))
+wrdata loop.dat feedback_re feedback_im drive_re drive_im
 .endc
 .end

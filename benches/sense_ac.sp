@@ -20,12 +20,13 @@ XDUT  sp sn vref vtest sen ibsns vdd 0 rd_sense
 .control
 set num_threads=1
 ac dec 20 10 100meg
-let loop = v(xdut.bufm)/(v(xdut.bufp) - v(xdut.bufm))
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata loop.dat loop_re loop_im
+let feedback_re = real(v(xdut.bufm))
+let feedback_im = imag(v(xdut.bufm))
+let drive_re = real(v(xdut.bufp))
+let drive_im = imag(v(xdut.bufp))
+wrdata loop.dat feedback_re feedback_im drive_re drive_im
 .endc
 .end

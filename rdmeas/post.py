@@ -172,13 +172,17 @@ def tone(folder, vdd, frequency=4e3):
     return lines
 
 
-def loop_table(folder):
-    wave = read_wrdata(folder / "loop.dat", ["loop_re", "loop_im"], scale="frequency")
-    return wave["frequency"], wave["loop_re"] + 1j * wave["loop_im"]
+def closed_loop_gain(folder):
+    """Loop gain from the returned and driving signals of a closed-loop AC run."""
+    names = ["feedback_re", "feedback_im", "drive_re", "drive_im"]
+    wave = read_wrdata(folder / "loop.dat", names, scale="frequency")
+    feedback = wave["feedback_re"] + 1j * wave["feedback_im"]
+    drive = wave["drive_re"] + 1j * wave["drive_im"]
+    return wave["frequency"], loop.closed_ratio_loop(feedback, drive)
 
 
 def ac_loop(folder, vdd):
-    frequency, gain = loop_table(folder)
+    frequency, gain = closed_loop_gain(folder)
     ugf, margin = loop.phase_margin(frequency, gain)
     lines = []
     emit(lines, "pm_deg", margin, "{:.2f}")

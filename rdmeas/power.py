@@ -1,13 +1,7 @@
 # ==============================================================================
-# power.py: supply power and efficiency
+# power.py: efficiency from load and supply power
 # ==============================================================================
 from .waveform import MeasurementError
-from .window import mean_over
-
-
-def mean_power(time, voltage, current, t0, t1):
-    """Mean of voltage times current over [t0, t1]."""
-    return mean_over(time, voltage * current, t0, t1)
 
 
 def efficiency(load_power, supply_power):

@@ -10,20 +10,15 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 from rdmeas.waveform import MeasurementError  # noqa: E402
+from tables import write_table  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("loop_ac", ROOT / "benches" / "loop_ac.py")
 loop_ac = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop_ac)
 
 VDD = 1.8
-
-
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[n] for n in names])
-    lines = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def triangle(time, period=2.5e-6):

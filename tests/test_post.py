@@ -9,19 +9,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
 from rdmeas import post  # noqa: E402
 from rdmeas.waveform import MeasurementError  # noqa: E402
+from tables import write_table  # noqa: E402
 
 VDD = 1.8
 PERIOD = 2.5e-6
-
-
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[n] for n in names])
-    lines = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def square(time, period, start=0.0):
@@ -132,3 +127,36 @@ def test_tone_gain_db(tmp_path):
     figures = dict(line.split(" = ") for line in post.tone(tmp_path, VDD))
     assert float(figures["gain_db"]) == pytest.approx(20 * np.log10(4.0), abs=1e-3)
     assert float(figures["thd_pct"]) < 1e-3
+
+
+def write_loop(folder, frequency, gain):
+    closed = gain / (1 + gain)
+    write_table(folder / "loop.dat", {
+        "frequency": frequency, "feedback_re": closed.real, "feedback_im": closed.imag,
+        "drive_re": frequency * 0 + 1.0, "drive_im": frequency * 0})
+
+
+def test_ac_loop_from_closed_loop_record(tmp_path):
+    from rdmeas import loop
+    frequency = np.logspace(2, 8, 601)
+    s = 2j * np.pi * frequency
+    gain = 1e3 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 2e6)))
+    write_loop(tmp_path, frequency, gain)
+    figures = dict(line.split(" = ") for line in post.ac_loop(tmp_path, VDD))
+    ugf, margin = loop.phase_margin(frequency, gain)
+    assert float(figures["pm_deg"]) == pytest.approx(margin, abs=0.01)
+    assert float(figures["ugf_khz"]) == pytest.approx(ugf / 1e3, rel=1e-3)
+    assert float(figures["dc_loop_db"]) == pytest.approx(20 * np.log10(abs(gain[0])), abs=0.01)
+
+
+def test_ac_loop_refuses_positive_feedback(tmp_path):
+    frequency = np.logspace(2, 8, 601)
+    s = 2j * np.pi * frequency
+    write_loop(tmp_path, frequency, -1e3 / (1 + s / (2 * np.pi * 1e3)))
+    with pytest.raises(MeasurementError):
+        post.ac_loop(tmp_path, VDD)
+
+
+def test_ac_loop_missing_record(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.ac_loop(tmp_path, VDD)

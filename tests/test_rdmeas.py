@@ -2,7 +2,6 @@
 # test_rdmeas.py: measurement functions against known signals
 # ==============================================================================
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -11,16 +10,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
 from rdmeas import loop, post, power, spectrum, window  # noqa: E402
 from rdmeas.waveform import MeasurementError, read_wrdata  # noqa: E402
-
-
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[n] for n in names])
-    lines = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
+from tables import write_table  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
