@@ -39,10 +39,10 @@ XMpon_n2  psw_on  nsw_late  VSS    VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 
 * turns on, so a command glitch shorter than the RC can never release both.
 XMnsen_p  nsw_sense_b  nsw_gate     VDD  VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit inverter, drives 40 kohm
 XMnsen_n  nsw_sense_b  nsw_gate     VSS  VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit inverter, drives 40 kohm
-XRnrc1    nsw_sense_b  nrc_1        VSS  sky130_fd_pr__res_high_po w=1 l=29   $ 10 kohm unit
-XRnrc2    nrc_1        nrc_2        VSS  sky130_fd_pr__res_high_po w=1 l=29   $ 10 kohm unit
-XRnrc3    nrc_2        nrc_3        VSS  sky130_fd_pr__res_high_po w=1 l=29   $ 10 kohm unit
-XRnrc4    nrc_3        nsw_rc       VSS  sky130_fd_pr__res_high_po w=1 l=29   $ 10 kohm unit
+XRnrc1    nsw_sense_b  nrc_1        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35   $ 10 kohm unit
+XRnrc2    nrc_1        nrc_2        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35   $ 10 kohm unit
+XRnrc3    nrc_2        nrc_3        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35   $ 10 kohm unit
+XRnrc4    nrc_3        nsw_rc       VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35   $ 10 kohm unit
 XCnrc     nsw_rc       VSS          sky130_fd_pr__cap_mim_m3_1 w=9 l=9   $ 160 fF, RC 6.5 ns
 XMnclr    nsw_rc       nsw_gate     VSS  VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ clears 160 fF in about 0.5 ns
 XMnlate_p nsw_late     nsw_rc       VDD  VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit inverter, slow input
@@ -50,10 +50,10 @@ XMnlate_n nsw_late     nsw_rc       VSS  VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=1
 
 XMpsen_p  psw_sense_b  psw_gate     VDD  VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit inverter, drives 40 kohm
 XMpsen_n  psw_sense_b  psw_gate     VSS  VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit inverter, drives 40 kohm
-XRprc1    psw_sense_b  prc_1        VSS  sky130_fd_pr__res_high_po w=1 l=29   $ 10 kohm unit
-XRprc2    prc_1        prc_2        VSS  sky130_fd_pr__res_high_po w=1 l=29   $ 10 kohm unit
-XRprc3    prc_2        prc_3        VSS  sky130_fd_pr__res_high_po w=1 l=29   $ 10 kohm unit
-XRprc4    prc_3        psw_rc       VSS  sky130_fd_pr__res_high_po w=1 l=29   $ 10 kohm unit
+XRprc1    psw_sense_b  prc_1        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35   $ 10 kohm unit
+XRprc2    prc_1        prc_2        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35   $ 10 kohm unit
+XRprc3    prc_2        prc_3        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35   $ 10 kohm unit
+XRprc4    prc_3        psw_rc       VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35   $ 10 kohm unit
 XCprc     psw_rc       VSS          sky130_fd_pr__cap_mim_m3_1 w=9 l=9   $ 160 fF, RC 6.5 ns
 XMpset    psw_rc       psw_gate     VDD  VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clears 160 fF in about 0.5 ns
 XMplate_p psw_late     psw_rc       VDD  VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit inverter, slow input

@@ -26,46 +26,46 @@ XMBIAS_NOFF     bias_n       on_b         VSS          VSS  sky130_fd_pr__nfet_0
 * Threshold ladder
 *------------------------------------------------------------------------------
 * 40 units of 9.8 kohm, taps at 14, 20 and 26 units from the top
-XRLADDER_1      VDD          ladder_1     VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_2      ladder_1     ladder_2     VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_3      ladder_2     ladder_3     VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_4      ladder_3     ladder_4     VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_5      ladder_4     ladder_5     VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_6      ladder_5     ladder_6     VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_7      ladder_6     ladder_7     VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_8      ladder_7     ladder_8     VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_9      ladder_8     ladder_9     VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_10     ladder_9     ladder_10    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_11     ladder_10    ladder_11    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_12     ladder_11    ladder_12    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_13     ladder_12    ladder_13    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_14     ladder_13    thr_high     VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_15     thr_high     ladder_15    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_16     ladder_15    ladder_16    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_17     ladder_16    ladder_17    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_18     ladder_17    ladder_18    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_19     ladder_18    ladder_19    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_20     ladder_19    VCM          VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_21     VCM          ladder_21    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_22     ladder_21    ladder_22    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_23     ladder_22    ladder_23    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_24     ladder_23    ladder_24    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_25     ladder_24    ladder_25    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_26     ladder_25    thr_low      VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_27     thr_low      ladder_27    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_28     ladder_27    ladder_28    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_29     ladder_28    ladder_29    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_30     ladder_29    ladder_30    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_31     ladder_30    ladder_31    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_32     ladder_31    ladder_32    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_33     ladder_32    ladder_33    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_34     ladder_33    ladder_34    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_35     ladder_34    ladder_35    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_36     ladder_35    ladder_36    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_37     ladder_36    ladder_37    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_38     ladder_37    ladder_38    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_39     ladder_38    ladder_39    VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
-XRLADDER_40     ladder_39    ladder_foot  VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, matched string
+XRLADDER_1      VDD          ladder_1     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_2      ladder_1     ladder_2     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_3      ladder_2     ladder_3     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_4      ladder_3     ladder_4     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_5      ladder_4     ladder_5     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_6      ladder_5     ladder_6     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_7      ladder_6     ladder_7     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_8      ladder_7     ladder_8     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_9      ladder_8     ladder_9     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_10     ladder_9     ladder_10    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_11     ladder_10    ladder_11    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_12     ladder_11    ladder_12    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_13     ladder_12    ladder_13    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_14     ladder_13    thr_high     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_15     thr_high     ladder_15    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_16     ladder_15    ladder_16    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_17     ladder_16    ladder_17    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_18     ladder_17    ladder_18    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_19     ladder_18    ladder_19    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_20     ladder_19    VCM          VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_21     VCM          ladder_21    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_22     ladder_21    ladder_22    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_23     ladder_22    ladder_23    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_24     ladder_23    ladder_24    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_25     ladder_24    ladder_25    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_26     ladder_25    thr_low      VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_27     thr_low      ladder_27    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_28     ladder_27    ladder_28    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_29     ladder_28    ladder_29    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_30     ladder_29    ladder_30    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_31     ladder_30    ladder_31    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_32     ladder_31    ladder_32    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_33     ladder_32    ladder_33    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_34     ladder_33    ladder_34    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_35     ladder_34    ladder_35    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_36     ladder_35    ladder_36    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_37     ladder_36    ladder_37    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_38     ladder_37    ladder_38    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_39     ladder_38    ladder_39    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_40     ladder_39    ladder_foot  VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XMLADDER_FOOT   ladder_foot  on_buf       VSS          VSS  sky130_fd_pr__nfet_01v8      w=4     l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16           $ 200 ohm, 0.05% of the ladder
 
 *------------------------------------------------------------------------------
@@ -140,56 +140,56 @@ XMP_CLK         CLK          clk_b        VDD          VDD  sky130_fd_pr__pfet_0
 *------------------------------------------------------------------------------
 * The timer current comes from its own resistor and does not depend on IBCAR
 XMWD_SWITCH     wd_top       on_b         VDD          VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ cuts the reference while off
-XRWD_1          wd_top       wd_1         VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_2          wd_1         wd_2         VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_3          wd_2         wd_3         VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_4          wd_3         wd_4         VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_5          wd_4         wd_5         VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_6          wd_5         wd_6         VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_7          wd_6         wd_7         VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_8          wd_7         wd_8         VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_9          wd_8         wd_9         VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_10         wd_9         wd_10        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_11         wd_10        wd_11        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_12         wd_11        wd_12        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_13         wd_12        wd_13        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_14         wd_13        wd_14        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_15         wd_14        wd_15        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_16         wd_15        wd_16        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_17         wd_16        wd_17        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_18         wd_17        wd_18        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_19         wd_18        wd_19        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_20         wd_19        wd_20        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_21         wd_20        wd_21        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_22         wd_21        wd_22        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_23         wd_22        wd_23        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_24         wd_23        wd_24        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_25         wd_24        wd_25        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_26         wd_25        wd_26        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_27         wd_26        wd_27        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_28         wd_27        wd_28        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_29         wd_28        wd_29        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_30         wd_29        wd_30        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_31         wd_30        wd_31        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_32         wd_31        wd_32        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_33         wd_32        wd_33        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_34         wd_33        wd_34        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_35         wd_34        wd_35        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_36         wd_35        wd_36        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_37         wd_36        wd_37        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_38         wd_37        wd_38        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_39         wd_38        wd_39        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_40         wd_39        wd_40        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_41         wd_40        wd_41        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_42         wd_41        wd_42        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_43         wd_42        wd_43        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_44         wd_43        wd_44        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_45         wd_44        wd_45        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_46         wd_45        wd_46        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_47         wd_46        wd_47        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_48         wd_47        wd_48        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_49         wd_48        wd_49        VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
-XRWD_50         wd_49        wd_ref       VSS  sky130_fd_pr__res_high_po w=1 l=29  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_1          wd_top       wd_1         VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_2          wd_1         wd_2         VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_3          wd_2         wd_3         VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_4          wd_3         wd_4         VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_5          wd_4         wd_5         VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_6          wd_5         wd_6         VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_7          wd_6         wd_7         VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_8          wd_7         wd_8         VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_9          wd_8         wd_9         VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_10         wd_9         wd_10        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_11         wd_10        wd_11        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_12         wd_11        wd_12        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_13         wd_12        wd_13        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_14         wd_13        wd_14        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_15         wd_14        wd_15        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_16         wd_15        wd_16        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_17         wd_16        wd_17        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_18         wd_17        wd_18        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_19         wd_18        wd_19        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_20         wd_19        wd_20        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_21         wd_20        wd_21        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_22         wd_21        wd_22        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_23         wd_22        wd_23        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_24         wd_23        wd_24        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_25         wd_24        wd_25        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_26         wd_25        wd_26        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_27         wd_26        wd_27        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_28         wd_27        wd_28        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_29         wd_28        wd_29        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_30         wd_29        wd_30        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_31         wd_30        wd_31        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_32         wd_31        wd_32        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_33         wd_32        wd_33        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_34         wd_33        wd_34        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_35         wd_34        wd_35        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_36         wd_35        wd_36        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_37         wd_36        wd_37        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_38         wd_37        wd_38        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_39         wd_38        wd_39        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_40         wd_39        wd_40        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_41         wd_40        wd_41        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_42         wd_41        wd_42        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_43         wd_42        wd_43        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_44         wd_43        wd_44        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_45         wd_44        wd_45        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_46         wd_45        wd_46        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_47         wd_46        wd_47        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_48         wd_47        wd_48        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_49         wd_48        wd_49        VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
+XRWD_50         wd_49        wd_ref       VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, (VDD - Vgs) / R sets the timer current
 * The diode is 16 units of the sinks, so the narrow-width shift cancels at every corner
 XMWD_DIODE_1    wd_ref       wd_ref       VSS          VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=4    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58         $ unit, 16 carry about 2.5 uA
 XMWD_DIODE_2    wd_ref       wd_ref       VSS          VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=4    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58         $ unit, 16 carry about 2.5 uA

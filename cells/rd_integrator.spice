@@ -10,26 +10,26 @@
 * ------------------------------------------------------------------------------
 * Input resistors, 9 units of 10 kohm each side
 * ------------------------------------------------------------------------------
-* unit res_high_po w=1 l=29.8 is 9.98 kohm at tt, 0.4% mismatch a unit
-XRINA1 INP  rina1 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINA2 rina1 rina2 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINA3 rina2 rina3 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINA4 rina3 rina4 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINA5 rina4 rina5 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINA6 rina5 rina6 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINA7 rina6 rina7 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINA8 rina7 rina8 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINA9 rina8 ina   VSS sky130_fd_pr__res_high_po w=1 l=29.8
+* unit res_high_po w=1.41 l=42.5 is 9.83 kohm at 27 C, 0.46% body mismatch a unit
+XRINA1 INP  rina1 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINA2 rina1 rina2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINA3 rina2 rina3 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINA4 rina3 rina4 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINA5 rina4 rina5 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINA6 rina5 rina6 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINA7 rina6 rina7 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINA8 rina7 rina8 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINA9 rina8 ina   VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
 
-XRINB1 INN  rinb1 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINB2 rinb1 rinb2 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINB3 rinb2 rinb3 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINB4 rinb3 rinb4 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINB5 rinb4 rinb5 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINB6 rinb5 rinb6 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINB7 rinb6 rinb7 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINB8 rinb7 rinb8 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRINB9 rinb8 inb   VSS sky130_fd_pr__res_high_po w=1 l=29.8
+XRINB1 INN  rinb1 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINB2 rinb1 rinb2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINB3 rinb2 rinb3 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINB4 rinb3 rinb4 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINB5 rinb4 rinb5 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINB6 rinb5 rinb6 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINB7 rinb6 rinb7 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINB8 rinb7 rinb8 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRINB9 rinb8 inb   VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
 
 * ------------------------------------------------------------------------------
 * Mute switches at the summing-node end
@@ -41,87 +41,87 @@ XMMUTEB inb  mute_n sb VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 
 * ------------------------------------------------------------------------------
 * Feedback resistors, 40 units each side
 * ------------------------------------------------------------------------------
-XRFBA1  FBN    rfba1  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA2  rfba1  rfba2  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA3  rfba2  rfba3  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA4  rfba3  rfba4  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA5  rfba4  rfba5  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA6  rfba5  rfba6  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA7  rfba6  rfba7  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA8  rfba7  rfba8  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA9  rfba8  rfba9  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA10 rfba9  rfba10 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA11 rfba10 rfba11 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA12 rfba11 rfba12 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA13 rfba12 rfba13 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA14 rfba13 rfba14 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA15 rfba14 rfba15 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA16 rfba15 rfba16 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA17 rfba16 rfba17 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA18 rfba17 rfba18 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA19 rfba18 rfba19 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA20 rfba19 rfba20 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA21 rfba20 rfba21 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA22 rfba21 rfba22 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA23 rfba22 rfba23 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA24 rfba23 rfba24 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA25 rfba24 rfba25 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA26 rfba25 rfba26 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA27 rfba26 rfba27 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA28 rfba27 rfba28 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA29 rfba28 rfba29 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA30 rfba29 rfba30 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA31 rfba30 rfba31 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA32 rfba31 rfba32 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA33 rfba32 rfba33 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA34 rfba33 rfba34 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA35 rfba34 rfba35 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA36 rfba35 rfba36 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA37 rfba36 rfba37 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA38 rfba37 rfba38 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA39 rfba38 rfba39 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBA40 rfba39 sa     VSS sky130_fd_pr__res_high_po w=1 l=29.8
+XRFBA1  FBN    rfba1  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA2  rfba1  rfba2  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA3  rfba2  rfba3  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA4  rfba3  rfba4  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA5  rfba4  rfba5  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA6  rfba5  rfba6  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA7  rfba6  rfba7  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA8  rfba7  rfba8  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA9  rfba8  rfba9  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA10 rfba9  rfba10 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA11 rfba10 rfba11 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA12 rfba11 rfba12 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA13 rfba12 rfba13 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA14 rfba13 rfba14 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA15 rfba14 rfba15 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA16 rfba15 rfba16 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA17 rfba16 rfba17 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA18 rfba17 rfba18 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA19 rfba18 rfba19 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA20 rfba19 rfba20 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA21 rfba20 rfba21 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA22 rfba21 rfba22 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA23 rfba22 rfba23 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA24 rfba23 rfba24 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA25 rfba24 rfba25 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA26 rfba25 rfba26 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA27 rfba26 rfba27 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA28 rfba27 rfba28 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA29 rfba28 rfba29 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA30 rfba29 rfba30 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA31 rfba30 rfba31 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA32 rfba31 rfba32 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA33 rfba32 rfba33 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA34 rfba33 rfba34 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA35 rfba34 rfba35 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA36 rfba35 rfba36 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA37 rfba36 rfba37 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA38 rfba37 rfba38 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA39 rfba38 rfba39 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBA40 rfba39 sa     VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
 
-XRFBB1  FBP    rfbb1  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB2  rfbb1  rfbb2  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB3  rfbb2  rfbb3  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB4  rfbb3  rfbb4  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB5  rfbb4  rfbb5  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB6  rfbb5  rfbb6  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB7  rfbb6  rfbb7  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB8  rfbb7  rfbb8  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB9  rfbb8  rfbb9  VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB10 rfbb9  rfbb10 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB11 rfbb10 rfbb11 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB12 rfbb11 rfbb12 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB13 rfbb12 rfbb13 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB14 rfbb13 rfbb14 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB15 rfbb14 rfbb15 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB16 rfbb15 rfbb16 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB17 rfbb16 rfbb17 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB18 rfbb17 rfbb18 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB19 rfbb18 rfbb19 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB20 rfbb19 rfbb20 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB21 rfbb20 rfbb21 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB22 rfbb21 rfbb22 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB23 rfbb22 rfbb23 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB24 rfbb23 rfbb24 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB25 rfbb24 rfbb25 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB26 rfbb25 rfbb26 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB27 rfbb26 rfbb27 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB28 rfbb27 rfbb28 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB29 rfbb28 rfbb29 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB30 rfbb29 rfbb30 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB31 rfbb30 rfbb31 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB32 rfbb31 rfbb32 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB33 rfbb32 rfbb33 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB34 rfbb33 rfbb34 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB35 rfbb34 rfbb35 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB36 rfbb35 rfbb36 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB37 rfbb36 rfbb37 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB38 rfbb37 rfbb38 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB39 rfbb38 rfbb39 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRFBB40 rfbb39 sb     VSS sky130_fd_pr__res_high_po w=1 l=29.8
+XRFBB1  FBP    rfbb1  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB2  rfbb1  rfbb2  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB3  rfbb2  rfbb3  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB4  rfbb3  rfbb4  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB5  rfbb4  rfbb5  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB6  rfbb5  rfbb6  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB7  rfbb6  rfbb7  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB8  rfbb7  rfbb8  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB9  rfbb8  rfbb9  VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB10 rfbb9  rfbb10 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB11 rfbb10 rfbb11 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB12 rfbb11 rfbb12 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB13 rfbb12 rfbb13 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB14 rfbb13 rfbb14 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB15 rfbb14 rfbb15 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB16 rfbb15 rfbb16 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB17 rfbb16 rfbb17 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB18 rfbb17 rfbb18 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB19 rfbb18 rfbb19 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB20 rfbb19 rfbb20 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB21 rfbb20 rfbb21 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB22 rfbb21 rfbb22 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB23 rfbb22 rfbb23 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB24 rfbb23 rfbb24 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB25 rfbb24 rfbb25 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB26 rfbb25 rfbb26 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB27 rfbb26 rfbb27 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB28 rfbb27 rfbb28 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB29 rfbb28 rfbb29 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB30 rfbb29 rfbb30 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB31 rfbb30 rfbb31 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB32 rfbb31 rfbb32 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB33 rfbb32 rfbb33 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB34 rfbb33 rfbb34 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB35 rfbb34 rfbb35 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB36 rfbb35 rfbb36 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB37 rfbb36 rfbb37 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB38 rfbb37 rfbb38 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB39 rfbb38 rfbb39 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRFBB40 rfbb39 sb     VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
 
 * ------------------------------------------------------------------------------
 * Test replica, 10 units each side to a common node
@@ -130,27 +130,27 @@ XRFBB40 rfbb39 sb     VSS sky130_fd_pr__res_high_po w=1 l=29.8
 XMREPA sa mute repa VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMREPB sb mute repb VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-XRREPA1  repa   rrepa1 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPA2  rrepa1 rrepa2 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPA3  rrepa2 rrepa3 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPA4  rrepa3 rrepa4 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPA5  rrepa4 rrepa5 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPA6  rrepa5 rrepa6 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPA7  rrepa6 rrepa7 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPA8  rrepa7 rrepa8 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPA9  rrepa8 rrepa9 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPA10 rrepa9 repc   VSS sky130_fd_pr__res_high_po w=1 l=29.8
+XRREPA1  repa   rrepa1 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPA2  rrepa1 rrepa2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPA3  rrepa2 rrepa3 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPA4  rrepa3 rrepa4 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPA5  rrepa4 rrepa5 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPA6  rrepa5 rrepa6 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPA7  rrepa6 rrepa7 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPA8  rrepa7 rrepa8 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPA9  rrepa8 rrepa9 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPA10 rrepa9 repc   VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
 
-XRREPB1  repb   rrepb1 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPB2  rrepb1 rrepb2 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPB3  rrepb2 rrepb3 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPB4  rrepb3 rrepb4 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPB5  rrepb4 rrepb5 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPB6  rrepb5 rrepb6 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPB7  rrepb6 rrepb7 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPB8  rrepb7 rrepb8 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPB9  rrepb8 rrepb9 VSS sky130_fd_pr__res_high_po w=1 l=29.8
-XRREPB10 rrepb9 repc   VSS sky130_fd_pr__res_high_po w=1 l=29.8
+XRREPB1  repb   rrepb1 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPB2  rrepb1 rrepb2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPB3  rrepb2 rrepb3 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPB4  rrepb3 rrepb4 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPB5  rrepb4 rrepb5 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPB6  rrepb5 rrepb6 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPB7  rrepb6 rrepb7 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPB8  rrepb7 rrepb8 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPB9  rrepb8 rrepb9 VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
+XRREPB10 rrepb9 repc   VSS sky130_fd_pr__res_high_po w=1.41 l=42.5
 
 * ------------------------------------------------------------------------------
 * Integrating and common-mode capacitors
@@ -337,35 +337,5 @@ XMCP2 cmfb cmd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.
 
 * Diode sets the sinks at 4 times the sensing branch
 XMCD cmfb cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Summing nodes and outputs run across the resistor and capacitor arrays
-Cw_sa     sa     VSS 30f
-Cw_sb     sb     VSS 30f
-Cw_intp   INTP   VSS 30f
-Cw_intn   INTN   VSS 30f
-Cw_ina    ina    VSS 5f
-Cw_inb    inb    VSS 5f
-Cw_repa   repa   VSS 5f
-Cw_repb   repb   VSS 5f
-Cw_repc   repc   VSS 10f
-Cw_fa     fa     VSS 10f
-Cw_fb     fb     VSS 10f
-Cw_ka     ka     VSS 3f
-Cw_kb     kb     VSS 3f
-Cw_tail   tail   VSS 5f
-Cw_ibota  IBOTA  VSS 10f
-Cw_nbias  nbias  VSS 5f
-Cw_vpc    vpc    VSS 5f
-Cw_vnc    vnc    VSS 5f
-Cw_cms    cms    VSS 5f
-Cw_cmd    cmd    VSS 2f
-Cw_cmr    cmr    VSS 2f
-Cw_cmtail cmtail VSS 2f
-Cw_cmfb   cmfb   VSS 3f
-Cw_mute_n mute_n VSS 10f
-Cw_on_n   on_n   VSS 5f
 
 .ends rd_integrator

@@ -192,7 +192,7 @@ def ac_loop(folder, vdd):
 
 
 BENCHES = {"idle": idle, "testpin": testpin, "fullscale": fullscale, "tone4k": tone,
-           "cmfb_ac": ac_loop, "sense_ac": ac_loop}
+           "cmfb_ac": ac_loop, "core_cmfb_ac": ac_loop, "sense_ac": ac_loop}
 
 
 def main(argv):
