@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all setup build sizing typical test signoff check bench clean
+.PHONY: all setup build sizing layout layout-png typical test signoff check bench clean
 
 all: build
 
@@ -16,12 +16,21 @@ setup:
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-build: sizing
+build: sizing layout
 
 sizing: build/sizing/gmid.csv
 
 build/sizing/gmid.csv: sizing/gmid.py sizing/kit.py
 	$(PYTHON) sizing/gmid.py --out build/sizing --jobs 4
+
+layout: build/layout/rd_integrator.gds
+
+build/layout/rd_integrator.gds: $(wildcard layout/*.py) | setup
+	$(PYTHON) layout/rd_integrator.py --out $@
+
+# Picture of the drawn block for the documents, by KLayout's Python module
+layout-png: build/layout/rd_integrator.gds
+	$${PYTHON_EXE:-python3} doc/plots/layout_png.py $< doc/rd_integrator_layout.png
 
 # ------------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -41,13 +50,30 @@ bench: build
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side; each log is printed whole when it ends.
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-run-%)
+
 signoff: build
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+
+signoff-run-%:
+	@mkdir -p build/logs
+	@status=0; signoff run signoff/$*.toml > build/logs/signoff-$*.log 2>&1 || status=$$?; \
+	  echo "== signoff run signoff/$*.toml"; cat build/logs/signoff-$*.log; exit $$status
 
 check: test signoff
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Crossings of the specification's ranges, outside CI (doc/crossings.rst)
+# ------------------------------------------------------------------------------
+.PHONY: crossings
+CROSSINGS        := slow_cold_low_rc,fast_hot_low_vdd,slow_hot_low_rc,fast_cold_high_rc
+CROSSING_BENCHES := blk_carrier blk_pwm_comparator_edge blk_bridge_leg_edge blk_integrator \
+                    offset_mc blk_sense_edge sense_ac
+
+crossings: build
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 \
+	  --out build/crossings/blocks

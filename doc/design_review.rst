@@ -10,7 +10,8 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the
 specification, the plan and the locked limits, working concrete cases by hand.
-A second reading of the plan added case S1. Each finding below gives the
+A second reading of the plan added case S1. A second round, before the layout,
+the model and the sequencer, added R11 to R15. Each finding below gives the
 failing case, its severity, the fix and the run that covers it. A run marked
 "not built" does not exist yet and stands on the pending list.
 
@@ -120,3 +121,52 @@ The table lists every finding with its present cover.
        larger reading error.
      - testpin; the picker of the larger error has unit tests with dead,
        reversed and unequal cases.
+   * - R11
+     - Once rd_integrator has its layout key, every bench simulates its
+       extraction, so a planted fault that edits only its schematic reaches
+       no simulation and is no longer caught.
+     - serious
+     - Circuit faults are planted in blocks that stay schematic. The slip in
+       rd_integrator (the common-mode sense capacitors returned to VSS) is a
+       patch of the layout script, rebuilt with make layout.
+     - The faults check of both configurations. The layout slip fails LVS in
+       signoff/rd_integrator.toml. The circuit slip in rd_sense (its
+       feedback-arm capacitor returned to VSS) fails sense_phase_margin in
+       signoff/ridgedrive.toml.
+   * - R12
+     - A write_spice netlist of the flow's Verilog leaves the supplies open
+       and orders each cell's nodes by its Verilog ports, so the sequencer
+       would be rejected or miswired in every whole-circuit deck.
+     - serious
+     - The decks use the flow's CDL netlist written against the kit's cell
+       masters, wrapped with VDD and VSS ports.
+     - Not built (sequencer). The interim rd_control gates still act in the
+       decks.
+   * - R13
+     - The CI estimate reached 38 to 40 minutes with the layout, the model,
+       the sequencer and the remaining faults run in sequence.
+     - serious
+     - The configurations run side by side (make signoff starts one signoff
+       run a configuration), each fault aims at the shortest row that catches
+       it, long benches are split, and the sequencer's cost is measured before
+       the budget is set.
+     - .ci/run on a clean clone, with the wall time and the slowest benches
+       from report.json in the closing record. The layout fault aims at LVS
+       and the circuit fault at sense_ac. The sequencer's cost is not
+       measured yet (not built).
+   * - R14
+     - signoff draws mismatch only for rows with samples, so the pop bench
+       runs nominal models and never sees opposite comparator offsets.
+     - minor
+     - The model takes stated 3-sigma offsets from recorded mismatch runs and
+       prints them beside the pop figure, which is also run at zero offsets.
+     - Not built (model).
+   * - R15
+     - The resistor ratio alone lands within 0.05 dB of the transistors, so a
+       model with no loop dynamics passes model_agreement, and the model had
+       no common-mode path.
+     - minor
+     - The model carries the common-mode path (edge current, common-mode
+       capacitors, CMFB transconductance and pole), and agree prints both THD
+       figures at 4 kHz under a project goal on their ratio.
+     - Not built (model).

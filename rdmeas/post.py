@@ -195,12 +195,13 @@ BENCHES = {"idle": idle, "testpin": testpin, "fullscale": fullscale, "tone4k": t
            "cmfb_ac": ac_loop, "core_cmfb_ac": ac_loop, "sense_ac": ac_loop}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m rdmeas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+def main(argv, benches=None, program="rdmeas.post"):
+    benches = BENCHES if benches is None else benches
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {program} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        lines = BENCHES[argv[1]](run_dir(), supply_voltage())
+        lines = benches[argv[1]](run_dir(), supply_voltage())
     except MeasurementError as err:
         print(f"measurement failed: {err}", file=sys.stderr)
         return 1
