@@ -97,3 +97,21 @@ tone4k at tt read 0.242% THD at the start, 0.202% after the first step and
 keeps the 50 pF capacitors with 5 uA sinks. 5 mV needs about 350 uS, or some 15 uA of sink current a side, or the
 differential-difference PWM comparators that the plan names as the fallback.
 The figure stays on the pending list.
+
+9. Start-up that never settles once the legs part
+-------------------------------------------------
+
+idle judged start-up on the one-period means of the bridge difference, within
+5 mV of the final offset. The nominal schematic switches both legs at the same
+instant, so those means sit at zero and start-up read 4 us. On the extracted
+rd_integrator (idle at tt) and in every whole-circuit mismatch sample, the
+integrator outputs sit a little apart, the legs' edges part by a few ns, and
+the bridge difference carries slivers of up to 2.3 V whose one-period means
+scatter by 4 mV to 7 mV. Start-up then read 135 us to 169 us, or failed with
+"never settles" in 5 of 14 mismatch samples and on the extracted tt run read
+146 us, although the receiver current had settled within a few periods.
+Start-up is now judged on the receiver's own voltage (its current times
+200 ohm), which sees the slivers only through 2 mH. The same records then give
+3.6 us to 16.1 us over the 17 mismatch samples read and 3.8 us on the
+extracted tt run. The scatter itself is the in-phase edge interaction that
+the pending cm_step figure describes.

@@ -77,9 +77,15 @@ def idle(folder, vdd):
     emit(lines, "vout_offset_mv", offset * 1e3)
     emit(lines, "idd_ua", window.mean_over(time, wave["idd"] + wave["ipdd"], t0, t1) * 1e6, "{:.3f}")
 
+    # Settling is judged on the receiver's own voltage, current times 200 ohm.
+    # Once mismatch parts the legs' edges, the bridge difference carries slivers
+    # of volts a few ns wide whose one-period means scatter by several mV; the
+    # receiver sees only their volt-seconds through its 2 mH.
     run_edges = edges[(edges >= t_mute) & (edges <= t1)]
-    means = window.period_means(time, wave["vdiff"], run_edges)
-    settled = window.settle_time(run_edges, means, offset, 5e-3)
+    receiver = wave["iload"] * RLOAD
+    means = window.period_means(time, receiver, run_edges)
+    final = window.mean_over(time, receiver, t0, t1)
+    settled = window.settle_time(run_edges, means, final, 5e-3)
     emit(lines, "startup_us", (settled - t_en) * 1e6, "{:.2f}")
 
     start = (time >= t_en) & (time <= t0)

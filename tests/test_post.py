@@ -61,6 +61,37 @@ def test_idle_figures(tmp_path):
     assert figures["window_periods"] == "40"
 
 
+def idle_record(vdiff, iload):
+    time, rec = base_record()
+    rec["vdiff"] = vdiff(time)
+    rec["outp"] = square(time, PERIOD, start=1.6e-6)
+    rec["iload"] = iload(time)
+    rec["idd"] = time * 0 + 150e-6
+    rec["ipdd"] = time * 0 + 20e-6
+    rec["intp"] = time * 0 + 0.9
+    rec["intn"] = time * 0 + 0.9
+    return time, rec
+
+
+def slivers(time):
+    """Bridge difference whose one-period means swing by +-20 mV, as edges part."""
+    return np.where(np.mod(np.floor((time - 1e-6) / PERIOD), 2) == 0, 20e-3, -20e-3)
+
+
+def test_idle_settles_on_receiver_not_slivers(tmp_path):
+    _, rec = idle_record(slivers, lambda t: np.where(t < 60e-6, 100e-6, 2e-6))
+    write_table(tmp_path / "wave.dat", {"time": base_record()[0], **rec})
+    figures = dict(line.split(" = ") for line in post.idle(tmp_path, VDD))
+    assert float(figures["startup_us"]) == pytest.approx(56.0, abs=2.6)
+
+
+def test_idle_receiver_that_wanders_never_settles(tmp_path):
+    _, rec = idle_record(lambda t: t * 0, lambda t: slivers(t) / 200.0)
+    write_table(tmp_path / "wave.dat", {"time": base_record()[0], **rec})
+    with pytest.raises(MeasurementError):
+        post.idle(tmp_path, VDD)
+
+
 def test_idle_missing_record(tmp_path):
     with pytest.raises(MeasurementError):
         post.idle(tmp_path, VDD)
