@@ -90,14 +90,18 @@ The table lists every finding with its present cover.
        after about 4 missing periods, and with bias lost at once, which takes
        the legs low.
      - blk_carrier_edge shows CLKBAD on a stopped clock and on lost IBCAR.
-       seq_bench and a whole-circuit run without IBIAS are not built.
+       A whole-circuit run with IBIAS removed for 50 us at tt is recorded in
+       the crossings document (legs low through the gap, no receiver
+       current). seq_bench is not built.
    * - R8
      - A supply ramping with EN high left the sequencer's flip-flops in
        random states with the loop open.
      - serious
      - CLKBAD is the asynchronous reset, high at power-up until the carrier
        runs, released through a two-flop synchroniser.
-     - Not built (sequencer, seq_reset, supply-ramp run).
+     - A whole-circuit supply ramp with EN high at slow_cold and at ff, 0 C,
+       1.6 V is recorded in the crossings document, on the interim rd_control
+       gates. The sequencer and seq_reset are not built.
    * - R9
      - Gain read at the pins is Rfb / Rin = 4.44 and fails main_gain.
      - minor

@@ -35,11 +35,12 @@ each comparator drives one half of the H-bridge.
 
 Each block is one SPICE subcircuit in `cells/`, kept by hand and sized from gm/ID and
 inverter delay tables that `sizing/gmid.py` makes from the PDK's own devices. The
-top level `cells/ridgedrive.spice` only connects them.
+top level `cells/ridgedrive.spice` only connects them. Every res_high_po unit has
+one of the kit's precision widths (1.41 um, or 0.35 um for the 100 kohm units).
 
 | Cell | Contents |
 |---|---|
-| rd_integrator | res_high_po array (Rin, Rfb, test replica), mute switches at the summing nodes, folded-cascode OTA with nfet_01v8_lvt inputs and resistive-sense CMFB, cap_mim_m3_1 Cint of 12.5 pF, 50 pF lvt MOS common-mode capacitors, reset switches |
+| rd_integrator | res_high_po array (Rin, Rfb, test replica, units w = 1.41 l = 42.5), mute switches at the summing nodes, folded-cascode OTA with nfet_01v8_lvt inputs and resistive-sense CMFB, cap_mim_m3_1 Cint of 12.5 pF, 50 pF lvt MOS common-mode capacitors, reset switches. Drawn (section 3) |
 | rd_carrier | current-steered integrator on a MIM capacitor, window comparator (PMOS pair low, NMOS pair high), NOR latch, VDD ladder for thresholds and VCM, clock watchdog with bias-loss check |
 | rd_pwm_comparator | continuous comparator with nfet_01v8_lvt and pfet_01v8_lvt pairs in parallel, one a leg |
 | rd_bridge_leg | non-overlap logic with immediate blocking, tapered drivers on PVDD, 2 ohm NMOS and 3 ohm PMOS switches |
@@ -47,7 +48,43 @@ top level `cells/ridgedrive.spice` only connects them.
 | rd_bias | NMOS reference diode for IBIAS and a mirror bank gated by ON |
 | rd_control | interim transistor gates ahead of the sequencer: ON = EN, BEN = EN and not CLKBAD, RST = not BEN, MUTE = TEST or not BEN, SEN = TEST |
 
-## 3. Results
+## 3. Layout of rd_integrator
+
+rd_integrator is drawn whole by `layout/rd_integrator.py` (gdstk), which
+`make layout` runs into `build/layout/rd_integrator.gds`. No GDS is committed.
+The cell is 194 um by 475 um (92085 um2). The OTA half sits above a channel
+of met3 tracks, and the passive half (resistor arrays, Cint, common-mode
+capacitors, CMFB sense resistors and their bypass MIMs) below it. Both halves
+are mirrored about one vertical axis, and the A and B nets of each pair share
+a channel track on their own side. A p-tap ring surrounds the OTA and another
+the resistor array.
+
+The matched groups are arranged as follows.
+
+| Group | Units | Arrangement |
+|---|---|---|
+| OTA input pair | 4 + 4 nfet_01v8_lvt w = 20 l = 4, 2 fingers each | two rows, ABBA over BAAB, a dummy at each row end |
+| Folding sources and bias diodes | 5 + 5 + 4 pfet_01v8 w = 20 l = 8 | one row of 17 slots, A and B centroids on the axis, three dummies |
+| CMFB sinks | 2 + 2 | ABBA |
+| Rin, Rfb, replica | 9 + 9, 40 + 40, 10 + 10 res_high_po w = 1.41 l = 42.5 | two rows of 59 units, A mirrored to B about the axis, a dummy at each row end |
+| CMFB sense resistors | 20 + 20 res_high_po w = 0.35 l = 100 | one row, ABBA, a dummy at each end |
+| Cint | 4 + 4 MIM units of 39.5 um | ABBA over BAAB |
+| Common-mode capacitors | 12 + 12 lvt MOS, 2 fingers of w = 20 l = 12.5 each | mirrored about the axis |
+
+The odd Rin unit count leaves each Rin string's centroid 1/18 of the 62 um row
+pitch off the array centre in y, in opposite directions for A and B. Cint has
+no dummy MIM units around it.
+
+`signoff run signoff/rd_integrator.toml` checks the drawn block alone: Magic's
+full DRC and the kit's KLayout deck, netgen LVS against `cells/rd_integrator.spice`,
+capacitance extraction, and the CMFB phase margin of the extracted block
+(core_cmfb_ac) at the four locked corners. Its planted fault returns the
+bypass MIMs of the CMFB sense node to VSS in the layout script, and LVS
+refuses it. In `signoff/ridgedrive.toml` the cell has its layout key, so
+every whole-circuit and row bench simulates the extraction. A picture of the
+layout, made by `make layout-png`, is `doc/rd_integrator_layout.png`.
+
+## 4. Results
 
 The table gives the worst figure of each locked row over the four locked corners
 (tt, slow_hot, slow_cold, fast_cold), on transistors from the schematic with
@@ -89,7 +126,7 @@ circuit takes 2.0 s of CPU a carrier period at tt, measured on tone4k
 plan's 1.5 s. idle takes about 1.3 s a period. tone4k prints a THD of 0.20% for its measured period on
 transistors at tt.
 
-## 4. Set-up and use
+## 5. Set-up and use
 
 Two commands do all the set-up on a fresh machine with the PDK and the tools
 below. The first runs the whole amplifier at typical (idle, tone4k and fullscale)
@@ -100,25 +137,30 @@ make typical
 make check
 ```
 
-`make check` runs the measurement tests (pytest) and then `signoff run` on every
-configuration in `signoff/`. One bench at one corner runs with
-`make bench BENCH=idle CORNER=slow_cold`.
+`make check` runs the measurement tests (pytest), draws the layout, and then
+runs `signoff run` on every configuration in `signoff/`, side by side. One
+bench at one corner runs with `make bench BENCH=idle CORNER=slow_cold`. The
+crossings of the specification's ranges run with `make crossings`, outside CI.
 
-The project needs ngspice, Python 3 with NumPy and pytest (installed by both
-commands from `requirements.txt`), the SKY130 PDK under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only the last line of `signoff run`,
+The project needs ngspice, Magic, netgen and KLayout, Python 3 with NumPy,
+pytest and gdstk (installed by both commands from `requirements.txt`), the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+The layout picture uses KLayout's Python module (`$PYTHON_EXE`). Only the last line of `signoff run`,
 SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and the top level |
-| benches/ | whole-circuit and row testbenches (plain ngspice decks), the loop_ac command bench |
+| layout/ | the gdstk layout script of rd_integrator |
+| benches/ | whole-circuit and row testbenches (plain ngspice decks), the loop_ac command bench, core_cmfb_ac of the drawn block |
 | benches/blocks/ | each block's own testbenches, run at single corners outside CI |
+| benches/events/ | power-up and bias-loss testbenches, run outside CI |
+| crossings/ | the configuration of the range crossings, mismatch and event runs (`make crossings`), and their measurements |
 | rdmeas/ | measurements: windows, means, Fourier gain and THD, efficiency, phase margin |
 | sizing/ | gm/ID, on-resistance and inverter delay tables from the PDK's devices |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| signoff/ | the sign-off configurations, the copies of the locked limits, the pending list |
 | tests/ | measurement tests, planted faults (tests/faults/) |
-| doc/ | design review table, design failures |
+| doc/ | design review, design failures, block testbench figures, crossings, the layout picture and its script |
