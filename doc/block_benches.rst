@@ -9,30 +9,44 @@ Block testbenches
 -------
 
 Each block has its own testbenches in ``benches/blocks/``, run outside CI with
-``signoff sim signoff/ridgedrive.toml BENCH --corner CORNER`` on the schematic
-of the first cut. The figures below were printed by those runs at the four
-locked corners. They are first-cut figures. The crossings of the
-specification's ranges (slow and cold, fast and hot at low supply, passives
-against transistors) and mismatch were not run on the blocks yet.
+``signoff sim signoff/ridgedrive.toml BENCH --corner CORNER``. The figures
+below were printed by those runs at the four locked corners, and they are
+first-cut figures. rd_carrier, rd_pwm_comparator, rd_bridge_leg and rd_sense
+are simulated from their schematics. rd_integrator is drawn, so its bench
+simulates the extraction. The crossings of the specification's ranges are in
+doc/crossings.rst.
+
+The carrier and integrator benches were mended and run again at commit
+3ce1397 with the command below.
+
+.. code-block:: text
+
+   signoff sim signoff/ridgedrive.toml blk_carrier blk_carrier_edge blk_integrator \
+     --corner tt,slow_hot,slow_cold,fast_cold -j 3 --out build/benchfix/locked
 
 2. rd_carrier
 -------------
 
-blk_carrier starts the carrier from ON and measures it in steady state.
-blk_carrier_edge stops the clock and removes IBCAR to show the watchdog.
+blk_carrier starts the carrier from ON and measures it in steady state, over
+the whole periods between the first and the last rising CLK edge from 20 us to
+45 us. blk_carrier_edge takes the period from the rising edges between 8 us
+and 20 us, then holds the clock from 20 us to 55 us and removes IBCAR from
+65 us to 80 us to show the watchdog. Both windows hold from 300 kHz to
+500 kHz, which covers the 329 kHz to 484 kHz of the specification's ranges.
+The figures are given in the table below.
 
 =========== ========= ========== ========== ========= ============= ==========
 Corner      f (kHz)   min / VDD  max / VDD  CLK duty  CLKBAD falls  I (uA)
 =========== ========= ========== ========== ========= ============= ==========
-tt          394.6     0.347      0.653      0.499     2.76 us       27.6
-slow_cold   384.1     0.347      0.653      0.493     2.83 us       25.1
-slow_hot    387.6     0.347      0.654      0.494     2.79 us       25.3
-fast_cold   410.7     0.347      0.653      0.504     2.67 us       30.6
+tt          395.1     0.347      0.653      0.499     2.76 us       27.6
+slow_cold   384.5     0.347      0.653      0.493     2.83 us       25.0
+slow_hot    388.1     0.347      0.653      0.494     2.79 us       25.2
+fast_cold   410.7     0.348      0.652      0.504     2.67 us       30.6
 =========== ========= ========== ========== ========= ============= ==========
 
-With the clock held, CLKBAD rises after 4.2 to 7.4 periods, and with IBCAR
-removed it rises within 0.19 us. With ON low the block draws 0.02 uA to
-0.03 uA.
+With the clock held, CLKBAD rises after 4.1 to 7.4 periods (10.1 us to
+19.3 us), and with IBCAR removed it rises within 0.19 us. With ON low the
+block draws 0.02 uA to 0.03 uA.
 
 3. rd_pwm_comparator
 --------------------
@@ -96,11 +110,18 @@ With SEN low the block draws 1.2 uA to 2.0 uA from the bridge outputs at idle
 ----------------
 
 blk_integrator closes the loop through the averaged bridge model and prints
-the OTA bias and the averaged loop gain.
+the OTA bias and the averaged loop gain. PM is 180 deg plus the loop phase at
+the UGF. The figures on the extracted layout are given in the table below.
 
-=========== ============ ============= ============== ==========
-Corner      UGF (kHz)    loop at 1 kHz fold node (V)  I (uA)
-=========== ============ ============= ============== ==========
-tt          94.0         38.6 dB       1.45           40.3
-slow_cold   76.8         37.2 dB       1.29           40.0
-=========== ============ ============= ============== ==========
+=========== ============ ========= ============= ============== ==========
+Corner      UGF (kHz)    PM (deg)  loop at 1 kHz fold node (V)  I (uA)
+=========== ============ ========= ============= ============== ==========
+tt          89.9         76.6      38.3 dB       1.45           40.3
+slow_cold   73.6         78.9      36.9 dB       1.29           40.0
+slow_hot    70.4         78.3      36.5 dB       1.24           40.3
+fast_cold   117.1        74.2      40.0 dB       1.66           40.4
+=========== ============ ========= ============= ============== ==========
+
+The schematic gave 94.0 kHz and 38.6 dB at tt, and 76.8 kHz and 37.2 dB at
+slow_cold, so the extraction lowers the UGF by about 4%. The bench printed
+ugf_khz in Hz until it was mended (doc/failures.rst, entry 11).

@@ -14,11 +14,12 @@ once outside CI from ``crossings/crossings.toml``. That configuration includes
 ``signoff/ridgedrive.toml``, so it shares its benches and cells, and adds the
 four crossings, the two event testbenches and one mismatch row.
 
-Every figure in this document comes from the schematic with junction areas,
-on the cells of commit 77cb8d8 (every res_high_po unit at w = 1.41, and
-rd_integrator without estimated wire loads). rd_integrator was still
-simulated from its schematic in every run. Commit e4339cd later gave it a
-layout key, so a rerun of the commands below simulates its extraction.
+The first runs used the schematic with junction areas, on the cells of commit
+77cb8d8 (every res_high_po unit at w = 1.41, and rd_integrator without
+estimated wire loads), with rd_integrator still simulated from its schematic.
+Commit e4339cd gave rd_integrator a layout key. Its benches were then run
+again at the crossings on its extracted layout, at commit 3ce1397, as section
+2.1 describes. Sections 3 and 4 come from the schematic.
 
 The crossings are listed in the table below.
 
@@ -52,16 +53,57 @@ ran at the four crossings in one command, three simulations at a time:
      sense_ac --corner slow_cold_low_rc,fast_hot_low_vdd,slow_hot_low_rc,fast_cold_high_rc \
      -j 3 --out build/crossings/all
 
+At commit 3ce1397 the mended carrier benches and every bench of
+rd_integrator ran again, with rd_integrator taken from its extraction by
+Magic. core_cmfb_ac belongs to ``signoff/rd_integrator.toml``, which holds the
+locked corners only, so it ran from a scratch configuration
+(``build/benchfix/rd_integrator_crossings.toml``, not committed) that includes
+that file and adds the four crossings exactly as ``crossings/crossings.toml``
+gives them.
+
+.. code-block:: text
+
+   signoff sim crossings/crossings.toml blk_carrier blk_carrier_edge \
+     blk_integrator offset_mc cmfb_ac \
+     --corner slow_cold_low_rc,fast_hot_low_vdd,slow_hot_low_rc,fast_cold_high_rc \
+     -j 3 --out build/benchfix/crossings
+   signoff sim build/benchfix/rd_integrator_crossings.toml core_cmfb_ac \
+     --corner slow_cold_low_rc,fast_hot_low_vdd,slow_hot_low_rc,fast_cold_high_rc \
+     -j 3 --out build/benchfix/core_crossings
+
+The first command ended by listing rd_carrier, rd_bias and rd_pwm_comparator
+as the cells simulated from their schematics, and the second reported
+extracted netlists only, so rd_integrator is in neither list. Every other
+block is simulated from its schematic in every run. The netlist behind each
+figure of sections 2.2 and 2.4 is given in the table below.
+
+============================ ======= ========================================== =============
+Run (build/)                 Commit  Benches                                    rd_integrator
+============================ ======= ========================================== =============
+crossings/all                77cb8d8 every bench of the first command           schematic
+benchfix/crossings           3ce1397 blk_carrier, blk_carrier_edge,             extracted
+                                     blk_integrator, offset_mc, cmfb_ac
+benchfix/core_crossings      3ce1397 core_cmfb_ac                               extracted
+============================ ======= ========================================== =============
+
+The carrier rows of section 2.2 come from the second run and the other
+blocks' rows from the first. Section 2.4 gives rd_integrator on both
+netlists.
+
 The wall time per run decides the shortest bench of each block, as given
-below. offset_mc is 30 samples of about 4 s.
+below, with rd_integrator on its extraction. offset_mc is 30 samples of about
+9 s, against about 4 s on the schematic. blk_carrier_edge has run for 105 us
+since it was mended (section 2.3).
 
 ================== ============================= =========================== ==========
 Block              Shortest bench (s)            Longer benches (s)          Rows
 ================== ============================= =========================== ==========
-rd_carrier         blk_carrier (31)              blk_carrier_edge (64)
+rd_carrier         blk_carrier (31)              blk_carrier_edge (68)
 rd_pwm_comparator  blk_pwm_comparator_edge (13)  blk_pwm_comparator (23)
 rd_bridge_leg      blk_bridge_leg_edge (6)       blk_bridge_leg (22)
-rd_integrator      blk_integrator (1.2)                                      offset_mc
+rd_integrator      blk_integrator (1.8)          cmfb_ac (2.3),              offset_mc,
+                                                 core_cmfb_ac (1)            cmfb_ac,
+                                                                             core_cmfb_ac
 rd_sense           sense_ac (1.1)                blk_sense_edge (1.5),       sense_ac
                                                  blk_sense (67)
 ================== ============================= =========================== ==========
@@ -85,7 +127,7 @@ Block              Bench                   Crossing           Figure            
 rd_carrier         blk_carrier             slow_cold_low_rc   479.5 kHz, 0.347 to 0.654 VDD         works
 rd_carrier         blk_carrier             fast_hot_low_vdd   445.4 kHz, 0.347 to 0.653 VDD         works
 rd_carrier         blk_carrier             slow_hot_low_rc    483.9 kHz, 0.347 to 0.654 VDD         works
-rd_carrier         blk_carrier             fast_cold_high_rc  no figure (328.7 kHz, see 2.3)        bench fails
+rd_carrier         blk_carrier             fast_cold_high_rc  328.7 kHz, 0.348 to 0.652 VDD         works
 rd_pwm_comparator  blk_pwm_comparator_edge slow_cold_low_rc   -7.2 ns low, +8.1 ns high             works
 rd_pwm_comparator  blk_pwm_comparator_edge fast_hot_low_vdd   +7.5 ns low, -5.3 ns high             works
 rd_pwm_comparator  blk_pwm_comparator_edge slow_hot_low_rc    -7.3 ns low, +8.3 ns high             works
@@ -94,14 +136,6 @@ rd_bridge_leg      blk_bridge_leg_edge     slow_cold_low_rc   90.3 / 89.2 ns out
 rd_bridge_leg      blk_bridge_leg_edge     fast_hot_low_vdd   88.3 / 90.5 ns out, BEN 7.6 ns        works
 rd_bridge_leg      blk_bridge_leg_edge     slow_hot_low_rc    90.0 / 90.1 ns out, BEN 7.3 ns        works
 rd_bridge_leg      blk_bridge_leg_edge     fast_cold_high_rc  91.0 / 89.5 ns out, BEN 9.6 ns        works
-rd_integrator      blk_integrator          slow_cold_low_rc   UGF 124.1 kHz, PM 74.2 deg            works
-rd_integrator      blk_integrator          fast_hot_low_vdd   UGF 90.6 kHz, PM 76.5 deg             works
-rd_integrator      blk_integrator          slow_hot_low_rc    UGF 118.4 kHz, PM 73.3 deg            works
-rd_integrator      blk_integrator          fast_cold_high_rc  UGF 75.7 kHz, PM 79.4 deg             works
-rd_integrator      offset_mc               slow_cold_low_rc   sigma 2.50 mV (30 samples)            met
-rd_integrator      offset_mc               fast_hot_low_vdd   sigma 2.52 mV                         met
-rd_integrator      offset_mc               slow_hot_low_rc    sigma 2.50 mV                         met
-rd_integrator      offset_mc               fast_cold_high_rc  sigma 2.53 mV                         met
 rd_sense           blk_sense_edge          slow_cold_low_rc   PM 94.5 deg, offset 0.053 mV          works
 rd_sense           blk_sense_edge          fast_hot_low_vdd   PM 104.4 deg, offset 0.130 mV         works
 rd_sense           blk_sense_edge          slow_hot_low_rc    PM 90.8 deg, offset 0.187 mV          works
@@ -112,34 +146,85 @@ rd_sense           sense_ac                slow_hot_low_rc    PM 91.0 deg       
 rd_sense           sense_ac                fast_cold_high_rc  PM 123.6 deg                          met
 ================== ======================= ================== ===================================== ==================
 
-"met" is judged against the specification's row (bridge_offset_sigma,
-sense_phase_margin), and "works" against the first-cut figures of the same
-bench at the locked corners. The longer benches agree with the table.
+"met" is judged against the specification's row (sense_phase_margin), and
+"works" against the first-cut figures of the same bench at the locked
+corners. The longer benches agree with the table.
 blk_bridge_leg gives a dead time of 4.7 ns to 6.7 ns (plan 3 ns to 10 ns) and
 an efficiency of 97.0% to 97.9%, and its idle leg current rises to 12.8 uA at
 fast_hot_low_vdd from leakage. blk_pwm_comparator repeats the width errors
 above. blk_sense reads within 0.19 mV with at most 0.40 mV of ripple.
-blk_carrier_edge raises CLKBAD 0.16 us to 0.17 us after IBCAR is removed, and
-after 11.6 us to 16.6 us (5.5 to 6.3 periods) of a held clock.
+blk_carrier_edge measures a period of 2.06 us to 3.04 us before the hold. It
+raises CLKBAD 0.16 us to 0.17 us after IBCAR is removed, and after 11.6 us to
+16.6 us (5.5 to 6.3 periods) of a held clock.
 
 2.3 Carrier at fast_cold_high_rc
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ff, 2.0 V, 0 C with high res and cap the carrier runs at 328.7 kHz with a
-span of 0.348 VDD to 0.652 VDD and a duty of 0.504. These figures come from
-the run deck of blk_carrier at that crossing, rerun by hand with the
-triangle and clock written out (build/scratch/car). The block works. The
+span of 0.348 VDD to 0.652 VDD and a duty of 0.504. The block works. The
 frequency follows I / (C VDD), so the high MIM corner and the top of the
 supply range together take it 18% below 400 kHz, against 484 kHz at
 slow_hot_low_rc.
 
-Both carrier benches fail at this crossing because their windows assume a
-faster carrier. blk_carrier looks for 9 clock edges between 20 us and 45 us
-(more than 360 kHz) and prints nothing. blk_carrier_edge takes its period from
-the first to the fifth edge after 8 us, but the fifth edge falls after the
-clock is held, so it prints a period of 9.35 us and 1.78 periods to CLKBAD.
-The true figure is 16.6 us, or 5.5 periods of 3.04 us. The benches are not
-changed here.
+In the first run both carrier benches failed at this crossing because their
+windows assumed a faster carrier. blk_carrier looked for 9 clock edges between
+20 us and 45 us (more than 360 kHz) and printed nothing. blk_carrier_edge took
+its period from the first to the fifth edge after 8 us, but the fifth edge
+fell after the clock was held, so it printed a period of 9.35 us and 1.78
+periods to CLKBAD. The same figures were then read by hand from the run deck
+of blk_carrier with the triangle and clock written out (build/scratch/car).
+
+Both benches were mended to hold from 300 kHz to 500 kHz (doc/failures.rst,
+entry 10). blk_carrier counts the rising edges inside its window and takes the
+frequency over the whole periods between the first and the last.
+blk_carrier_edge takes its period from the rising edges between 8 us and the
+hold, and holds the clock for 35 us (10 periods at 300 kHz) instead of 25 us.
+Every time measure of both decks is bounded to its own phase, so a missing
+event voids the run instead of finding an edge of a later phase. At this
+crossing they now print 328.7 kHz and a period of 3.04 us, with CLKBAD rising
+after 16.6 us, or 5.5 periods.
+
+2.4 rd_integrator on its extracted layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the integrator's benches on the schematic (first run) and
+on the extraction (second run). blk_integrator's UGF is the unity crossing of
+the averaged loop, and PM is 180 deg plus its phase there. cmfb_ac and
+core_cmfb_ac were not run at the crossings on the schematic.
+
+============== ================== ========= ================ ================ ================ =================
+Bench          Figure             Netlist   slow_cold_low_rc fast_hot_low_vdd slow_hot_low_rc  fast_cold_high_rc
+============== ================== ========= ================ ================ ================ =================
+blk_integrator UGF (kHz)          schematic 124.1            90.6             118.4            75.7
+blk_integrator UGF (kHz)          extracted 118.3            86.8             112.8            72.8
+blk_integrator PM (deg)           schematic 74.2             76.5             73.3             79.4
+blk_integrator PM (deg)           extracted 74.0             76.3             73.2             79.1
+blk_integrator loop at 1 kHz (dB) schematic 40.1             38.3             39.6             37.2
+blk_integrator loop at 1 kHz (dB) extracted 39.8             38.0             39.3             36.9
+offset_mc      sigma (mV)         schematic 2.50             2.52             2.50             2.53
+offset_mc      sigma (mV)         extracted 2.71             2.77             2.73             2.77
+offset_mc      mean (mV)          schematic 0.04             0.02             0.03             0.02
+offset_mc      mean (mV)          extracted 0.55             0.56             0.56             0.56
+cmfb_ac        PM (deg)           extracted 69.8             72.3             69.7             72.6
+core_cmfb_ac   PM (deg)           extracted 69.9             72.4             69.8             72.6
+============== ================== ========= ================ ================ ================ =================
+
+offset_mc meets bridge_offset_sigma (8.333 mV at most), cmfb_ac meets
+cmfb_phase_margin and core_cmfb_ac meets cmfb_phase_margin_drawn (45 deg at
+least) at every crossing. blk_integrator works against its figures at the
+locked corners (doc/block_benches.rst, section 6). The extraction lowers the
+UGF by 4% to 5% and the loop gain at 1 kHz by 0.3 dB, and moves the phase
+margin by at most 0.3 deg. cmfb_ac, with rd_bias and both comparators in
+place, and core_cmfb_ac, with bench elements around the block alone, agree
+within 0.1 deg.
+
+On the extraction offset_mc spreads 8% to 10% more, with a mean of 0.55 mV.
+Neither is a measurable change. The sigma of 30 samples is known to about
+13%, and the mean's standard error is 0.5 mV. The two netlists also draw
+different mismatch for the same seed, because the extracted netlist holds its
+devices in another order and under other names (sample 4 at slow_cold_low_rc
+reads -1.70 mV on the schematic and +5.55 mV on the extraction). The four crossings share their seeds, so their
+spreads move together and do not count as four draws.
 
 3. Whole-circuit mismatch
 -------------------------
@@ -195,10 +280,15 @@ the comparator and carrier offset that the loop absorbs. Those offsets
 separate the two legs' edges, so the scatter points at the PWM comparators,
 but no run isolated them yet. The scatter is what defeats idle's start-up
 figure, which asks every period mean to stay within 5 mV of the final offset.
-The samples that do give a figure read 135 us to 169 us against 4 us
+The samples that did give a figure read 135 us to 169 us against 4 us
 nominal, close to the 200 us of the startup row. The worst mean plus three
 times the worst sigma is 1.5 mV + 3 x 3.09 mV = 10.8 mV, within the 25 mV
 row.
+
+idle now judges start-up on the receiver's own voltage (its current times
+200 ohm) instead of the bridge difference. Its post, rerun on the same saved
+records at commit 3ce1397, reads start-up on every one of the 17 records
+(the 15 samples and the two nominal runs): 3.6 us to 16.1 us.
 
 4. Power-up and bias loss
 -------------------------
@@ -267,15 +357,18 @@ changed. These cases are proposed as rows of the project's own
 configuration:
 
 - blk_carrier frequency at fast_cold_high_rc and slow_hot_low_rc, the two
-  ends of 329 kHz to 484 kHz, once the carrier benches count their windows in
-  periods.
+  ends of 329 kHz to 484 kHz, now that the carrier benches count the edges
+  inside their windows.
 - powerup at fast_cold with VDD at 1.6 V and bias_loss at tt, on
   safe_after_ramp_us, safe_after_loss_us (10 us at most) and
   receiver_current_ua, as the transistor record of R7 and R8.
-- idle with mismatch samples at slow_cold, once its start-up figure reads
-  settling from a filtered difference (the receiver current, for example)
-  rather than from single period means.
+- idle with mismatch samples at slow_cold, now that its start-up figure
+  reads settling from the receiver current.
 
-Not run: the whole circuit (idle, fullscale, tone4k) at the crossings,
-loop_ac and cmfb_ac at the crossings, and any crossing on the extracted
+None of them is a row yet. Each would add whole-circuit runs of 15 minutes to
+30 minutes of CPU to CI, which already exceeds its 30-minute aim.
+
+Not run: the whole circuit (idle, fullscale, tone4k) at the crossings, loop_ac
+at the crossings, ``make crossings`` as a whole since the benches were mended,
+and the mismatch and event runs of sections 3 and 4 on the extracted
 rd_integrator.

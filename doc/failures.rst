@@ -115,3 +115,29 @@ Start-up is now judged on the receiver's own voltage (its current times
 3.6 us to 16.1 us over the 17 mismatch samples read and 3.8 us on the
 extracted tt run. The scatter itself is the in-phase edge interaction that
 the pending cm_step figure describes.
+
+10. Carrier bench windows that assumed a fast carrier
+-----------------------------------------------------
+
+At the crossing fast_cold_high_rc the carrier runs at 328.7 kHz, and both
+carrier benches failed. blk_carrier looked for 9 rising CLK edges between
+20 us and 45 us, which needs more than 360 kHz, and printed nothing.
+blk_carrier_edge took its period from the first to the fifth rising edge after
+8 us, and the fifth fell after the clock was held, so it printed a period of
+9.35 us and 1.78 periods to CLKBAD against the true 3.04 us and 5.5 periods.
+blk_carrier now counts the rising edges inside its window and takes the
+frequency over the periods between the first and the last. blk_carrier_edge
+takes its period from the rising edges before the hold. The hold grew from
+25 us to 35 us, because the slowest watchdog (7.4 periods at slow_cold) would
+take 24.7 us of the 25 us at 300 kHz. Every time measure is bounded to its own phase, so a
+missing event voids the run instead of finding an edge of a later phase. The
+benches now print 328.7 kHz and 3.04 us at that crossing, and the locked
+corners and other crossings read as before within 0.5 kHz.
+
+11. Integrator UGF printed in Hz
+--------------------------------
+
+blk_integrator echoed its UGF measure in Hz under the name ugf_khz
+(1.2405e+05 at slow_cold_low_rc on the schematic), so every reading had to be
+divided by hand. The bench now prints the measure divided by 1000, which
+gives 118.34 there on the extraction and 89.939 at tt.

@@ -38,10 +38,24 @@ meas tran t_on      when v(ON)=$&half rise=1
 meas tran t_clk     when v(CLK)=$&half rise=1
 meas tran t_peak    when v(CLK)=$&half fall=1
 meas tran t_good    when v(CLKBAD)=$&half fall=1
-meas tran t_start   when v(CLK)=$&half rise=1 td=20u
-meas tran t_stop    when v(CLK)=$&half rise=9 td=20u
-meas tran t_fall    when v(CLK)=$&half fall=1 td=$&t_start
-meas tran t_rise2   when v(CLK)=$&half rise=1 td=$&t_fall
+
+* CLK rising edges in the window
+let count = length(time)
+let last = count - 1
+let prior = count - 2
+let high = v(CLK) gt half
+let high_next = high[1,$&last]
+let high_now = high[0,$&prior]
+let time_next = time[1,$&last]
+let rising = high_next * (1 - high_now) * (time_next gt 20e-6)
+let edges = floor(mean(rising) * length(rising) + 0.5)
+
+* Whole periods from the first to the last edge. Every measure is bounded to
+* the window, so a slow or stopped clock leaves it empty and voids the run.
+meas tran t_start   when v(CLK)=$&half rise=1 td=20u to=45u
+meas tran t_stop    when v(CLK)=$&half rise=$&edges td=20u to=45u
+meas tran t_fall    when v(CLK)=$&half fall=1 td=$&t_start to=45u
+meas tran t_rise2   when v(CLK)=$&half rise=1 td=$&t_fall to=45u
 meas tran tri_low   min v(TRI) from=$&t_start to=$&t_stop
 meas tran tri_high  max v(TRI) from=$&t_start to=$&t_stop
 meas tran vcm_mean  avg v(VCM) from=$&t_start to=$&t_stop
@@ -50,7 +64,7 @@ meas tran vcm_high  max v(VCM) from=$&t_start to=$&t_stop
 meas tran bad_max   max v(CLKBAD) from=$&t_start to=$&t_stop
 meas tran i_supply  avg vsupply#branch from=$&t_start to=$&t_stop
 
-let frequency_khz = 8e-3 / (t_stop - t_start)
+let frequency_khz = 1e-3 * (edges - 1) / (t_stop - t_start)
 let tri_min_over_vdd = tri_low / vdd_value
 let tri_max_over_vdd = tri_high / vdd_value
 let tri_span_over_vdd = (tri_high - tri_low) / vdd_value

@@ -35,6 +35,7 @@ let ph = 180/pi*cph(loop)
 meas ac ugf when mag=0
 meas ac phase find ph when mag=0
 meas ac gain1k find mag at=1e3
-echo "ugf_khz = $&ugf"
+let ugf_khz = ugf / 1e3
+print ugf_khz
 .endc
 .end
