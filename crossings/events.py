@@ -58,12 +58,16 @@ def receiver_current(wave, vdd, t0, t1):
     return abs(window.mean_over(time, wave["iload"], t0, t1))
 
 
-def peak_difference(wave, t0, t1):
+def peak_of(wave, name, t0, t1):
     time = wave["time"]
     span = (time >= t0) & (time <= t1)
     if not np.any(span):
         raise MeasurementError("no samples in the peak window")
-    return float(np.max(np.abs(wave["vdiff"][span])))
+    return float(np.max(np.abs(wave[name][span])))
+
+
+def peak_difference(wave, t0, t1):
+    return peak_of(wave, "vdiff", t0, t1)
 
 
 def moving_mean(time, signal, width):
@@ -92,11 +96,7 @@ def peak_mean_difference(wave, t0, t1):
 
 
 def peak_current(wave, t0, t1):
-    time = wave["time"]
-    span = (time >= t0) & (time <= t1)
-    if not np.any(span):
-        raise MeasurementError("no samples in the peak window")
-    return float(np.max(np.abs(wave["iload"][span])))
+    return peak_of(wave, "iload", t0, t1)
 
 
 # ------------------------------------------------------------------------------
