@@ -86,45 +86,67 @@ layout, made by `make layout-png`, is `doc/rd_integrator_layout.png`.
 
 ## 4. Results
 
-The table gives the worst figure of each locked row over the four locked corners
-(tt, slow_hot, slow_cold, fast_cold), on transistors from the schematic with
-estimated wire loads and junction areas. Every figure comes from one run of
-`.ci/run` (`make check`, then `signoff run signoff/ridgedrive.toml`) on a clean
-clone of the committed design with 50 pF common-mode capacitors, and the bench
-column names the testbench that printed it. That run ended SIGNOFF OPEN, with
-every failing item on the pending list, in 18 minutes on 8 cores.
+Every figure below comes from one run of `.ci/run` (`make check`, then
+`signoff run` on both configurations side by side) on a clean clone of commit
+0880e3a with an empty HOME. That run ended SIGNOFF PASS for
+`signoff/rd_integrator.toml` and SIGNOFF OPEN for `signoff/ridgedrive.toml`,
+with every failing item on the pending list, in 52 minutes on 8 cores. The
+netlist column says what was simulated. "Extracted" rows ran the whole
+circuit, or the row bench, on the capacitance extraction of the drawn
+rd_integrator and on the schematics of the other blocks with estimated wire
+loads and junction areas, so signoff prints them as met on the schematic.
 
-| Row | Limit | Worst figure | Where | Bench |
+The table gives the worst figure of each locked row over the four locked
+corners (tt, slow_hot, slow_cold, fast_cold).
+
+| Row | Limit | Worst figure | Where | Bench | Netlist |
+|---|---|---|---|---|---|
+| bridge_offset_mean | within 25 mV | 0.111 mV (-0.002 to 0.111) | slow_cold | idle | extracted |
+| bridge_offset_sigma | 8.333 mV max | 2.80 mV (30 samples, 2.71 to 2.80) | slow_hot | offset_mc | extracted |
+| bridge offset, mean + 3 sigma | 25 mV max | 8.50 mV | goal | idle, offset_mc | extracted |
+| test_pin_error_mean | within 5 mV | -0.79 mV (-0.79 to 0.58) | slow_cold | testpin | extracted |
+| test_pin_error_sigma | 1.667 mV max | 0.64 mV (30 samples) | fast_cold | testpin_mc | schematic |
+| test pin, mean + 3 sigma | 5 mV max | 2.71 mV | goal | testpin, testpin_mc | extracted, schematic |
+| efficiency | 80% min | 95.24% | slow_hot | fullscale | extracted |
+| quiescent_current | 250 uA max | 117.2 uA | tt | idle | extracted |
+| loop_phase_margin | 45 deg min | 73.6 deg (73.6 to 78.2) | fast_cold | loop_ac | extracted |
+| main_gain_typical | 11.79 dB to 12.29 dB | 11.95 dB | tt | tone4k | extracted |
+| main_gain | 3.8 to 4.2 | 3.899 (3.899 to 4.012) | fast_cold | fullscale | extracted |
+| cmfb_phase_margin | 45 deg min | 69.1 deg (69.1 to 73.5) | fast_cold | cmfb_ac | extracted |
+| sense_phase_margin | 45 deg min | 101.7 deg (101.7 to 113.7) | fast_cold | sense_ac | schematic |
+| startup | 200 us max | 4.0 us (3.7 to 4.0) | slow_cold | idle | extracted |
+| cmfb_phase_margin_drawn | 45 deg min | 69.1 deg (69.1 to 73.5) | fast_cold | core_cmfb_ac | extracted |
+
+The bridge offset row is the defining figure. Its mean plus three sigma at
+each corner, on the extracted integrator, is given below with its margin to
+the 25 mV row.
+
+| Corner | Mean (mV) | Sigma (mV) | Mean + 3 sigma (mV) | Margin (mV) |
 |---|---|---|---|---|
-| bridge_offset_mean | within 25 mV | -0.036 mV | fast_cold | idle |
-| bridge_offset_sigma | 8.333 mV max | 2.57 mV (30 samples) | slow_cold | offset_mc |
-| bridge offset, mean + 3 sigma | 25 mV max | 7.73 mV | goal | idle, offset_mc |
-| test_pin_error_mean | within 5 mV | -0.26 mV | slow_hot | testpin |
-| test_pin_error_sigma | 1.667 mV max | 0.64 mV (30 samples) | fast_cold | testpin_mc |
-| test pin, mean + 3 sigma | 5 mV max | 2.18 mV | goal | testpin, testpin_mc |
-| efficiency | 80% min | 95.3% | slow_hot | fullscale |
-| quiescent_current | 250 uA max | 117.0 uA | tt | idle |
-| loop_phase_margin | 45 deg min | 74.0 deg | fast_cold | loop_ac |
-| main_gain_typical | 11.79 dB to 12.29 dB | 11.98 dB | tt | tone4k |
-| main_gain | 3.8 to 4.2 | 3.900 (3.900 to 4.011) | fast_cold | fullscale |
-| cmfb_phase_margin | 45 deg min | 70.2 deg | fast_cold | cmfb_ac |
-| sense_phase_margin | 45 deg min | 101.7 deg | fast_cold | sense_ac |
-| startup | 200 us max | 4.0 us | slow_cold | idle |
+| tt | 0.015 | 2.755 | 8.28 | 16.7 |
+| slow_hot | 0.001 | 2.796 | 8.39 | 16.6 |
+| slow_cold | 0.111 | 2.777 | 8.44 | 16.6 |
+| fast_cold | -0.002 | 2.709 | 8.13 | 16.9 |
+
+The drawn block passes Magic's DRC and the kit's KLayout deck with no error
+and matches its schematic in netgen in the same run. Both planted faults are
+caught. The layout fault (the CMFB bypass capacitors returned to VSS) fails
+LVS, and the circuit fault in rd_sense (its feedback-arm capacitor returned
+to VSS) drops sense_phase_margin to 39.3 deg to 39.6 deg at every corner.
 
 The model rows (thd, model_agreement) and the logic rows wait for the
 real-number model and the sequencer, and stand in `signoff/pending` with the
-other parts not built yet. The planted fault (the common-mode sense capacitors
-returned to VSS) drops cmfb_ac to 10 deg to 11 deg at every corner and is
-caught.
+other parts not built yet. Two figures of the plan are not met and are listed
+there too. The integrator output common mode moves 11.3 mV to 17.6 mV at an
+in-phase bridge edge (idle, cm_step_mv, same run) against the plan's 5 mV.
+The whole circuit takes about 7.7 s of CPU a carrier period at tt on the
+extracted integrator against the plan's 1.5 s, so CI takes 52 minutes
+against its 30-minute aim. tone4k prints a THD of 0.19% for its measured
+period at tt (same run).
 
-Two figures of the plan are not met yet and are listed in `signoff/pending`.
-The integrator output common mode moves 11.7 mV to 17.7 mV at an in-phase
-bridge edge (idle, cm_step_mv, same run) against the plan's 5 mV. The whole
-circuit takes 2.0 s of CPU a carrier period at tt, measured on tone4k
-(`signoff sim signoff/ridgedrive.toml tone4k --corner tt`, 322 s of CPU for
-400 us or 160 periods on one thread, model loading included), against the
-plan's 1.5 s. idle takes about 1.3 s a period. tone4k prints a THD of 0.20% for its measured period on
-transistors at tt.
+The crossings of the specification's ranges, the whole-circuit mismatch runs
+and the power-up and bias-loss records are in `doc/crossings.rst`, with
+their commands.
 
 ## 5. Set-up and use
 
