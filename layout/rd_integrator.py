@@ -900,16 +900,18 @@ def draw(lib):
     for row, nets in enumerate(TRACKS):
         y = CHANNEL_MARGIN + TRACK_PITCH * (row + 0.5)
         for net in nets:
-            ends = [(box, 0.0, y) for box in lower(net)] + [(box, y, channel) for box in upper(net)]
-            if len(lower(net)) == 0 or len(upper(net)) == 0:
+            below, above = lower(net), upper(net)
+            if not below or not above:
                 raise SystemExit(f"rd_integrator.py: {net} lacks a pin on one side of the channel")
+            ends = [(box, 0.0, y) for box in below] + [(box, y, channel) for box in above]
             xs = []
             for box, y0, y1 in ends:
                 x = centre(box)[0]
                 xs.append(x)
-                rect(top, MET2, box[0], min(y0, y - VIA_PAD / 2), box[2], max(y1, y + VIA_PAD / 2))
+                bottom, top_end = min(y0, y - VIA_PAD / 2), max(y1, y + VIA_PAD / 2)
+                rect(top, MET2, box[0], bottom, box[2], top_end)
                 via(top, x, y, VIA2, (VIA_PAD, VIA_PAD), (VIA_PAD, VIA_PAD))
-                verticals.append((net, box[0], box[2], min(y0, y - VIA_PAD / 2), max(y1, y + VIA_PAD / 2)))
+                verticals.append((net, box[0], box[2], bottom, top_end))
             rect(top, MET3, min(xs) - VIA_PAD / 2, y - TRACK_WIDTH / 2,
                  max(xs) + VIA_PAD / 2, y + TRACK_WIDTH / 2)
 
