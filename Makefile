@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all setup build sizing layout layout-png typical test signoff check bench clean
+.PHONY: all setup build sizing layout layout-png sequencer typical test signoff check bench clean
 
 all: build
 
@@ -27,6 +27,13 @@ layout: build/layout/rd_integrator.gds
 
 build/layout/rd_integrator.gds: $(wildcard layout/*.py) | setup
 	$(PYTHON) layout/rd_integrator.py --out $@
+
+# The stock flow's netlist of the sequencer on the kit's cell SPICE, for the
+# recorded whole-circuit run outside CI (doc/sequencer.rst)
+sequencer: build/sequencer/rd_sequencer.spice
+
+build/sequencer/rd_sequencer.spice: rtl/rd_sequencer.sv $(wildcard flow/*)
+	TMPDIR=/tmp $(PYTHON) flow/cdl.py build/sequencer
 
 # Picture of the drawn block for the documents, by KLayout's Python module
 layout-png: build/layout/rd_integrator.gds
@@ -65,6 +72,14 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ------------------------------------------------------------------------------
+# The sweep runs only what is missing under build/datasheet.
+.PHONY: datasheet-plots
+datasheet-plots: setup build
+	$(PYTHON) doc/plots/datasheet.py --sweep --jobs 2
 
 # ------------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI (doc/crossings.rst)

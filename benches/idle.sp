@@ -7,18 +7,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(outp) v(outn) i(vload) i(vdds) i(vpvdds) v(vdd) v(pvdd) v(en) v(xdut.mute) v(xdut.clk) v(xdut.intp) v(xdut.intn)
+save v(outp) v(outn) i(vload) i(vdds) i(vpvdds) v(vdd) v(pvdd) v(en) v(xdut.mute) v(xdut.ben) v(xdut.clk) v(xdut.intp) v(xdut.intn)
 tran 10n 250u
 let vdiff = v(outp) - v(outn)
 let iload = i(vload)
 let idd = -i(vdds)
 let ipdd = -i(vpvdds)
 let mute = v(xdut.mute)
+let ben = v(xdut.ben)
 let clk = v(xdut.clk)
 let intp = v(xdut.intp)
 let intn = v(xdut.intn)
 let en = v(en)
 let outp = v(outp)
-wrdata wave.dat vdiff outp iload idd ipdd mute clk intp intn en
+wrdata wave.dat vdiff outp iload idd ipdd mute ben clk intp intn en
 .endc
 .end

@@ -141,3 +141,78 @@ blk_integrator echoed its UGF measure in Hz under the name ugf_khz
 (1.2405e+05 at slow_cold_low_rc on the schematic), so every reading had to be
 divided by hand. The bench now prints the measure divided by 1000, which
 gives 118.34 there on the extraction and 89.939 at tt.
+
+12. Sequencer flip-flops that capture at random in ngspice
+----------------------------------------------------------
+
+With the flow's CDL of rd_sequencer in place of the interim gates, idle at tt
+read an offset of exactly 0 mV and a pop of 0 mV: BEN never rose, while RST
+and MUTE fell together for one period at a time. The reset synchroniser lost
+its state at CLK edges with its D input tied high and its reset released, which
+no real flip-flop does. The charge on a standard-cell node is below ngspice's
+default chgtol of 10 fC, so the step control let a whole carrier edge and the
+flip-flops' transitions pass in one 10 ns step, and the trapezoidal solution
+landed the latches in either state. The same netlist clocked by a 20 ns PULSE
+edge, which sets a breakpoint, counted correctly. A 2 ns step limit, trtol=1
+and reltol=1e-4 each still failed in a 52 us whole-circuit run, and Gear
+integration in a 25 us one. The kit's cell SPICE also carries no junction areas; with each cell taken
+from Magic's extraction of the kit's layout, 1 ns and 4 ns PULSE clocks
+counted correctly, but a clock without breakpoints still did not. trtol=1 with
+chgtol=1e-17 gives 0 mismatches against Icarus over 30 periods at tt and
+slow_cold, at about three to four times the CPU time. The whole-circuit decks
+therefore keep the interim transistor gates, and the sequencer's integration
+stays on the pending list (doc/sequencer.rst).
+
+13. THD of the model aliased over 8 periods
+-------------------------------------------
+
+rdmeas.spectrum.thd resamples its window at 4096 points whatever its length.
+Over the 8 ms window of the thd bench this folds a carrier sideband onto HD5,
+and slow_cold read 0.187% instead of 0.047%. The model's measurement now asks
+for 4096 points a period, and a test fails on the old behaviour. The
+whole-circuit benches read one period and are not affected.
+
+14. Model sequencer never reset at time zero
+--------------------------------------------
+
+The carrier model raised CLKBAD in the same instant the sequencer's registers
+started, so the reset saw no rising edge and RST stayed unknown until EN. CLKBAD
+now rises after a zero delay.
+
+15. Enable pop over the stretch row
+-----------------------------------
+
+pop reads 21.6 mV to 29.6 mV over the corners with the stated 3-sigma offsets,
+against the stretch row's 20 mV, and 0 mV at zero offsets. The PWM
+comparators' offset sigma is 8.4 mV to 8.6 mV (doc/comparator_offset.rst),
+because their input pairs are small. Started from reset, plus and minus 25.9 mV
+parts the legs' duty by about 9% until the integrator catches up, and the peak
+comes 2 us after BEN rises. Larger comparator input pairs would cut it. The
+stretch row gates nothing and is left as is in this step.
+
+16. Dead-time fault that the thd row did not catch
+--------------------------------------------------
+
+A dead-time capacitor of rd_bridge_leg drawn ten times too large raised the
+model's THD only to about 0.25%, inside the 1% row, because the loop gain at
+1 kHz suppresses the dead-time error. The planted fault draws the capacitor
+90 um by 90 um instead of 9 um by 9 um (a hundred times the area), which gives
+dead times of 441 ns and 468 ns and 1.8% to 70% THD over the corners.
+
+17. Flow slack and the reset test
+---------------------------------
+
+The first flow run read WNS -881 ns, because a max delay to an output port also
+subtracts that port's output delay. ON now has no output delay and keeps its
+20 ns max delay. Ports without an input delay are no startpoints, so the max
+delay from EN, TEST and CLKBAD did nothing until they got an input delay of 0.
+The first reset test pulsed CLKBAD after CLK had run, so the case default
+resolved the unknown state and a register with no reset passed. The pulse now
+comes before any CLK edge.
+
+18. Unknown outputs in Icarus 13
+--------------------------------
+
+The sequencer bench counted every step as having unknown outputs, with every
+output at 0 or 1. Icarus 13 reads $isunknown of a concatenation of nets as
+true. The bench now tests the reduction XOR of the outputs against x.

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# agree.py: model against transistors at 4 kHz, 70% of full scale
+# ==============================================================================
+"""Command bench on every leaf cell: tone4k on transistors, then the model."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+from rdmeas import post  # noqa: E402
+from rdmeas.waveform import MeasurementError  # noqa: E402
+from rdmodel import model, parameters  # noqa: E402
+from rdmodel.figures import parse_figures, require  # noqa: E402
+
+FREQUENCY = 4e3
+AMPLITUDE = 0.7 * 0.35
+RUN = 400e-6
+TRANSISTOR_MINUTES = 90
+
+
+def whole_circuit_deck(header, netlist, bench="benches/tone4k.sp"):
+    """The project's tone4k deck with the header, netlist and pin file spelled out."""
+    lines = (ROOT / bench).read_text().splitlines()
+    pins = (ROOT / "benches/common/pins.spice").read_text().replace("$ROOT", str(ROOT))
+    body = []
+    for line in lines[1:]:
+        if line.strip().lower().startswith(".include") and "pins.spice" in line:
+            body.extend(pins.splitlines())
+        else:
+            body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def run_transistors(folder, header, netlist, vdd):
+    folder.mkdir(exist_ok=True)
+    (folder / "tone4k.sp").write_text(whole_circuit_deck(header, netlist))
+    try:
+        proc = subprocess.run(["ngspice", "-b", "tone4k.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=TRANSISTOR_MINUTES * 60)
+    except (OSError, subprocess.TimeoutExpired) as err:
+        raise MeasurementError(f"ngspice on tone4k: {err}") from err
+    (folder / "tone4k.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise MeasurementError(f"ngspice failed on tone4k: see {folder / 'tone4k.log'}")
+    return require(parse_figures("\n".join(post.tone(folder, vdd))), ["gain_db", "thd_pct"],
+                   "tone4k on transistors")
+
+
+def run_model(folder, params_path, vdd):
+    folder.mkdir(exist_ok=True)
+    runner = model.build(folder)
+    model.run(runner, folder, params_path, "wave", stop=RUN, amplitude=AMPLITUDE,
+              frequency=FREQUENCY, sample=10e-9)
+    return require(parse_figures("\n".join(post.tone(folder, vdd))), ["gain_db", "thd_pct"],
+                   "tone4k on the model")
+
+
+def main():
+    try:
+        folder, params = parameters.corner_parameters()
+        vdd = params["vdd"]
+        modelled = run_model(folder / "model", folder / "model.params", vdd)
+        transistors = run_transistors(folder / "transistors", os.environ["SIGNOFF_HEADER"],
+                                      os.environ["SIGNOFF_NETLIST"], vdd)
+        if not transistors["thd_pct"] > 0:
+            raise MeasurementError("the transistors' THD is not positive")
+    except (MeasurementError, OSError) as err:
+        print(f"agree: {err}", file=sys.stderr)
+        return 1
+    print(f"delta_db = {modelled['gain_db'] - transistors['gain_db']:.4f}")
+    print(f"gain_model_db = {modelled['gain_db']:.4f}")
+    print(f"gain_transistor_db = {transistors['gain_db']:.4f}")
+    print(f"thd_model_pct = {modelled['thd_pct']:.4f}")
+    print(f"thd_transistor_pct = {transistors['thd_pct']:.4f}")
+    print(f"thd_ratio = {modelled['thd_pct'] / transistors['thd_pct']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
