@@ -133,20 +133,23 @@ Bridge offset, abs(mean) + 3 sigma      25 mV max         8.13 mV   8.28 mV     
 Test-pin reading / 8 less offset, mean  within 5 mV       -0.79 mV               0.58 mV   extracted testpin
 Test-pin reading / 8 less offset, sigma 1.667 mV max                             0.64 mV   schematic testpin_mc, 30 samples
 Test-pin error, abs(mean) + 3 sigma     5 mV max                                 2.71 mV   both      testpin, testpin_mc
-THD, 1 kHz, 70% of full scale           1% max                      to be filled           model     thd
-THD, 1 kHz, 70% of full scale, stretch  0.1% max                    to be filled           model     thd
-Enable pop across the receiver, stretch 20 mV max                   to be filled           model     pop
+THD, 1 kHz, 70% of full scale           1% max            0.038%    0.059%       0.066%    model     thd
+THD, 1 kHz, 70% of full scale, stretch  0.1% max          0.038%    0.059%       0.066%    model     thd
+Enable pop across the receiver, stretch 20 mV max         21.6 mV   25.7 mV      29.6 mV   model     pop (unmet)
 Efficiency, full scale, slow_hot        80% min                     95.24%                 extracted fullscale
 Quiescent supply current, tt            250 uA max                  117.2 uA               extracted idle
 Loop phase margin                       45 deg min        73.6 deg               78.2 deg  extracted loop_ac
 Gain, steady input                      3.8 to 4.2 V/V    3.899                  4.012     extracted fullscale
 Gain at 4 kHz, 70% of full scale, tt    11.79 to 12.29 dB           11.95 dB               extracted tone4k
-Model gain less transistor gain, 4 kHz  within 0.3 dB               to be filled           model     agree
+Model gain less transistor gain, 4 kHz  within 0.3 dB               +0.019 dB              model     agree
 CMFB phase margin                       45 deg min        69.1 deg               73.5 deg  extracted cmfb_ac
 CMFB phase margin, drawn block alone    45 deg min        69.1 deg               73.5 deg  extracted core_cmfb_ac
 Sense buffer phase margin               45 deg min        101.7 deg              113.7 deg schematic sense_ac
 Start-up, EN to a settled receiver      200 us max        3.7 us                 4.0 us    extracted idle
-Sequencer bench, reset test, slack      as locked                   to be filled           logic     seq_bench, seq_reset, seq_flow
+Sequencer bench failures of 87 checks   0                           0                      RTL       seq_bench
+Sequencer outputs unknown after reset   0                           0                      RTL       seq_reset
+Sequencer routing violations            0                           0                      flow      seq_flow
+Sequencer slack, slow and fast Liberty  0 ns min          0.111 ns               0.586 ns  flow      seq_flow
 ======================================= ================= ========= ============ ========= ========= ==============================
 
 The offset sigma of 30 samples is known to about 13%. The efficiency and
@@ -155,9 +158,18 @@ column holds that figure. The bridge offset row is judged on the worst mean
 and the worst sigma together, which fall at different corners and give
 8.50 mV.
 
-The figures above were simulated with interim control gates in place of
-rd_sequencer, so the start-up row does not yet include the sequencer's wait
-of section 6.
+The transistor figures above were simulated with interim control gates in
+place of rd_sequencer, so the start-up row does not include the sequencer's
+wait of section 6 (about 19 carrier periods). The model rows come from
+`signoff sim` of the thd and pop benches on commit 5f243cc, tt from
+build/lead/check and the other corners from the runs made while the model was
+built; each bench takes the model's parameters from block benches of the
+transistors at its corner. The agree figure compares the model at tt with
+tone4k at tt on the extracted integrator. The pop figures use 3-sigma
+comparator offsets of opposite sign (25.9 mV) and an OTA offset of 1.68 mV
+from recorded mismatch runs; at zero offsets the pop is 0 mV. The enable pop
+misses its stretch limit (failures document, entry 15). The sequencer rows
+come from the same `signoff sim` run.
 
 6. Sequencing
 -------------
@@ -177,7 +189,11 @@ rises on one valley.
 The watchdog raises CLKBAD when no CLK edge has come for about 4 periods, and
 at power-up before the carrier runs. CLKBAD resets the sequencer, which takes
 the legs low, shorts Cint and mutes at once. The reset state of every output
-is the safe state.
+is the safe state. With the synchronisers MUTE falls 19 carrier periods after
+EN. The sequencer's states, its flow results and its tests are given in the
+sequencer document. Its standard-cell netlist does not yet act in the
+whole-circuit benches, which run the interim gates (ON = EN, BEN = EN and not
+CLKBAD, RST = not BEN, MUTE = TEST or not BEN).
 
 7. Test mode
 ------------
@@ -254,8 +270,25 @@ the receiver's L/R of 10 us.
 8.4 Model curves
 ~~~~~~~~~~~~~~~~
 
-THD against amplitude at 1 kHz, with the transistor points, and gain against
-frequency are to be filled from the real-number model.
+The real-number model was run at tt on the parameters that the thd bench
+measured (doc/plots/model_curves.py on build/lead/check, commit 5f243cc). THD
+is taken over 4 whole periods at 1 kHz and 8 at 4 kHz after 1 ms of settling.
+The transistor points are tone4k at tt on the extracted integrator and a copy
+of it at 10% of full scale. The model reproduces the transistors at 70% of full
+scale within 8% and reads 0.53 of them at 10%, where the transistors' HD5 to
+HD9 are not all carried by the model (distortion document, section 3).
+
+.. figure:: plots/thd_amplitude.png
+
+   THD against amplitude, model at 1 kHz and 4 kHz, transistors at 4 kHz.
+
+The gain is the fundamental of the bridge difference over the source
+difference at 70% of full scale. It falls from 11.96 dB at 1 kHz to 11.81 dB
+at 20 kHz.
+
+.. figure:: plots/gain_frequency.png
+
+   Gain against frequency, model at tt.
 
 9. Layout
 ---------

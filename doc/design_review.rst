@@ -54,7 +54,7 @@ The table lists every finding with its present cover.
      - serious
      - agree simulates the whole circuit at 4 kHz and the model at the same
        corner.
-     - Not built (model).
+     - agree at all four corners in CI (model_agreement).
    * - R4
      - A series mute switch between the pin and Rin swings with the audio and
        is off for part of the swing at slow_cold, giving 0.6% to 3.5% THD.
@@ -71,7 +71,10 @@ The table lists every finding with its present cover.
      - Matched lvt MOS capacitors at each summing node, 50 pF (4 Cint) after
        the first cut gave 26 mV with 25 pF, and a resistive-sense CMFB. The
        target is under 5 mV of output common-mode move at an edge.
-     - idle prints cm_step_mv (open, see the pending list). cmfb_ac runs with
+     - idle prints cm_step_mv, 11.3 mV to 17.6 mV against the 5 mV target. Its
+       consequence was measured on the model instead (distortion document):
+       removing the step raises THD at 4 kHz, so the target was dropped.
+       cmfb_ac runs with
        Rin, Rfb, Cint, the common-mode capacitors and both comparators in
        place.
    * - R6
@@ -80,8 +83,11 @@ The table lists every finding with its present cover.
      - serious
      - BEN rises and RST falls on the same edge. The sequencer adds 8 periods
        of mute after that valley.
-     - idle prints pop_mv of the transistor start-up. enable_pop on the model
-       is not built.
+     - idle prints pop_mv of the transistor start-up. pop judges enable_pop on
+       the model with the sequencer RTL and stated comparator offsets; it
+       reads 21.6 mV to 29.6 mV against the 20 mV stretch row (failures
+       document, entry 15). seq_bench checks that BEN never rises with RST
+       high.
    * - R7
      - EN gated bias and carrier directly, so the shutdown steps could not
        run and a leg could stay high with no bias.
@@ -92,7 +98,8 @@ The table lists every finding with its present cover.
      - blk_carrier_edge shows CLKBAD on a stopped clock and on lost IBCAR.
        A whole-circuit run with IBIAS removed for 50 us at tt is recorded in
        the crossings document (legs low through the gap, no receiver
-       current). seq_bench is not built.
+       current). seq_bench runs enable, disable, EN glitches and clock loss
+       and return around the model.
    * - R8
      - A supply ramping with EN high left the sequencer's flip-flops in
        random states with the loop open.
@@ -101,7 +108,8 @@ The table lists every finding with its present cover.
        runs, released through a two-flop synchroniser.
      - A whole-circuit supply ramp with EN high at slow_cold and at ff, 0 C,
        1.6 V is recorded in the crossings document, on the interim rd_control
-       gates. The sequencer and seq_reset are not built.
+       gates. seq_reset runs the RTL in Icarus from unknown registers, and the
+       planted logic fault (BEN left out of the reset) fails it.
    * - R9
      - Gain read at the pins is Rfb / Rin = 4.44 and fails main_gain.
      - minor
@@ -144,8 +152,11 @@ The table lists every finding with its present cover.
      - serious
      - The decks use the flow's CDL netlist written against the kit's cell
        masters, wrapped with VDD and VSS ports.
-     - Not built (sequencer). The interim rd_control gates still act in the
-       decks.
+     - flow/cdl.py writes the wrapped CDL, checked port by port against the
+       kit's cell SPICE. In ngspice its flip-flops count correctly only with
+       trtol=1 and chgtol=1e-17, at three to four times the CPU, so the
+       interim rd_control gates still act in the whole-circuit decks and the
+       item stands on the pending list (sequencer document, section 4).
    * - R13
      - The CI estimate reached 38 to 40 minutes with the layout, the model,
        the sequencer and the remaining faults run in sequence.
@@ -156,15 +167,17 @@ The table lists every finding with its present cover.
        the budget is set.
      - .ci/run on a clean clone, with the wall time and the slowest benches
        from report.json in the closing record. The layout fault aims at LVS
-       and the circuit fault at sense_ac. The sequencer's cost is not
-       measured yet (not built).
+       and the circuit fault at sense_ac, the model fault at thd and the
+       logic fault at seq_reset. The sequencer netlist made idle at tt take
+       20.5 min of CPU against 13 min (pending list).
    * - R14
      - signoff draws mismatch only for rows with samples, so the pop bench
        runs nominal models and never sees opposite comparator offsets.
      - minor
      - The model takes stated 3-sigma offsets from recorded mismatch runs and
        prints them beside the pop figure, which is also run at zero offsets.
-     - Not built (model).
+     - pop prints the offsets it used (comparators 25.9 mV of opposite sign,
+       OTA 1.68 mV) and pop_zero_offset_mv, 0 mV at zero offsets.
    * - R15
      - The resistor ratio alone lands within 0.05 dB of the transistors, so a
        model with no loop dynamics passes model_agreement, and the model had
@@ -173,4 +186,5 @@ The table lists every finding with its present cover.
      - The model carries the common-mode path (edge current, common-mode
        capacitors, CMFB transconductance and pole), and agree prints both THD
        figures at 4 kHz under a project goal on their ratio.
-     - Not built (model).
+     - agree prints thd_model_pct, thd_transistor_pct and thd_ratio, which the
+       project row model_thd_ratio holds between 0.5 and 2.

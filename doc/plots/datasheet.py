@@ -395,7 +395,7 @@ def plot_thd(table, note, png):
     for source in sources:
         pick = np.array([s == source for s in table["source"]])
         order = np.argsort(table["amplitude_pct"][pick])
-        style = "o-" if source == "model" else "s"
+        style = "o-" if source.startswith("model") else "s"
         axis.plot(table["amplitude_pct"][pick][order], table["thd_pct"][pick][order],
                   style, label=source)
     axis.set_yscale("log")
@@ -483,7 +483,7 @@ def enable_sequence(runs_dir, out_dir):
 
 def thd_curve(path, out_dir, origin):
     table = read_columns(path, ["amplitude_pct", "thd_pct", "source"], text=("source",))
-    return plot_thd(table, f"THD at 1 kHz, {origin}.", out_dir / "thd_amplitude.png")
+    return plot_thd(table, f"THD against amplitude, {origin}.", out_dir / "thd_amplitude.png")
 
 
 def gain_curve(path, out_dir, origin):

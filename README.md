@@ -47,6 +47,13 @@ one of the kit's precision widths (1.41 um, or 0.35 um for the 100 kohm units).
 | rd_sense | 1.2 Mohm and 30 pF first pole, gain-8 difference amplifier with 12 Mohm and 1.37 pF feedback, two-stage buffer |
 | rd_bias | NMOS reference diode for IBIAS and a mirror bank gated by ON |
 | rd_control | interim transistor gates ahead of the sequencer: ON = EN, BEN = EN and not CLKBAD, RST = not BEN, MUTE = TEST or not BEN, SEN = TEST |
+| rd_sequencer | SystemVerilog in `rtl/`: reset synchroniser on CLKBAD, two-flop synchronisers on EN and TEST, 8 periods for bias, CMFB and carrier, BEN and RST on one valley, mute released 8 periods later unless TEST holds it, the reverse on EN falling. Synthesised by the kit's stock OpenROAD flow (`flow/`), 73 cells. Its netlist does not yet replace rd_control in the whole-circuit benches (`doc/sequencer.rst`) |
+
+The real-number model in `model/` is SystemVerilog, one module a block, with the
+unchanged sequencer RTL inside. It takes its parameters from block benches of
+the transistors at each corner (`rdmodel/`), runs in Verilator, and judges the
+THD, enable pop and model agreement rows (`doc/distortion.rst`). The datasheet
+is `doc/datasheet.rst` and the production test is `doc/tester_procedure.rst`.
 
 ## 3. Layout of rd_integrator
 
@@ -163,10 +170,15 @@ make check
 runs `signoff run` on every configuration in `signoff/`, side by side. One
 bench at one corner runs with `make bench BENCH=idle CORNER=slow_cold`. The
 crossings of the specification's ranges run with `make crossings`, outside CI.
+`make sequencer` runs the stock flow and writes the sequencer's standard-cell
+netlist for ngspice, and `make datasheet-plots` makes the datasheet's curves
+(doc/plots/model_curves.py writes the model's tables first).
 
-The project needs ngspice, Magic, netgen and KLayout, Python 3 with NumPy,
-pytest and gdstk (installed by both commands from `requirements.txt`), the
-SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+The project needs ngspice, Magic, netgen and KLayout, Icarus Verilog and
+Verilator, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD,
+Python 3 with NumPy, pytest, gdstk and matplotlib (installed by both commands
+from `requirements.txt`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command.
 The layout picture uses KLayout's Python module (`$PYTHON_EXE`). Only the last line of `signoff run`,
 SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`.
@@ -177,12 +189,18 @@ stands in `signoff/pending`.
 |---|---|
 | cells/ | one subcircuit a block, and the top level |
 | layout/ | the gdstk layout script of rd_integrator |
+| rtl/ | the SystemVerilog of rd_sequencer |
+| flow/ | the stock-flow settings of rd_sequencer and the script that writes its netlist for ngspice |
+| model/ | the real-number SystemVerilog model, one module a block |
+| rdmodel/ | the model's parameter benches, build and run, and its measurements |
 | benches/ | whole-circuit and row testbenches (plain ngspice decks), the loop_ac command bench, core_cmfb_ac of the drawn block |
 | benches/blocks/ | each block's own testbenches, run at single corners outside CI |
 | benches/events/ | power-up and bias-loss testbenches, run outside CI |
+| benches/model/ | the thd, pop and agree command benches |
+| benches/logic/ | the sequencer's reset test, self-checking bench around the model, and flow script |
 | crossings/ | the configuration of the range crossings, mismatch and event runs (`make crossings`), and their measurements |
 | rdmeas/ | measurements: windows, means, Fourier gain and THD, efficiency, phase margin |
 | sizing/ | gm/ID, on-resistance and inverter delay tables from the PDK's devices |
 | signoff/ | the sign-off configurations, the copies of the locked limits, the pending list |
 | tests/ | measurement tests, planted faults (tests/faults/) |
-| doc/ | design review, design failures, block testbench figures, crossings, the layout picture and its script |
+| doc/ | datasheet, tester procedure, sequencer, distortion, design review, design failures, block testbench figures, crossings, the curves and their scripts |
