@@ -216,3 +216,14 @@ comes before any CLK edge.
 The sequencer bench counted every step as having unknown outputs, with every
 output at 0 or 1. Icarus 13 reads $isunknown of a concatenation of nets as
 true. The bench now tests the reduction XOR of the outputs against x.
+
+19. Stock flow stopped under make check
+---------------------------------------
+
+seq_flow passed when run by hand and through `signoff sim`, and failed at once
+in the clean-clone run of afaf358: the flow stopped with "No rule to make
+target 2_1_floorplan.sdc". `make check` starts the sign-off runs from a make
+with -j 2, whose jobserver and level reach the flow's own make through the
+environment. The flow now starts without MAKEFLAGS, MFLAGS, MAKELEVEL and
+MAKEOVERRIDES, and the same call under a parent `make -j 2` then routed with
+no violation and printed 0.586 ns and 0.111 ns of slack.

@@ -30,6 +30,7 @@ PHYSICAL_ONLY = re.compile(r"sky130_fd_sc_hd__(tapvpwrvgnd|tap|fill|decap)_\d+$"
 TRANSISTOR = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+")
 
 FLOW_TIMEOUT_S = 900
+PARENT_MAKE = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
 
 
 class FlowError(RuntimeError):
@@ -57,12 +58,23 @@ def results_dir(work_home):
 # ------------------------------------------------------------------------------
 # Flow
 # ------------------------------------------------------------------------------
+def flow_environment(base):
+    """The flow's environment: base without a parent make's settings.
+
+    A parent make (make check) passes its jobserver and level in the
+    environment, and the stock flow then loses the rules of its floorplan step.
+    """
+    environment = {name: value for name, value in base.items() if name not in PARENT_MAKE}
+    environment.update(TMPDIR="/tmp", NUM_CORES="2")
+    return environment
+
+
 def run_flow(work_home, log, targets=("finish",)):
     """Run the stock flow into work_home and return its wall time in seconds."""
     work_home = Path(work_home).resolve()
     work_home.mkdir(parents=True, exist_ok=True)
     home = flow_home()
-    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES="2")
+    environment = flow_environment(os.environ)
     paths = [results_dir(work_home) / target if target.startswith("6_") else target
              for target in targets]
     command = ["make", "-C", str(home), f"DESIGN_CONFIG={CONFIG}",

@@ -369,3 +369,15 @@ def test_inputs_must_follow_the_stimulus():
     bad = [(15000.0, {"EN": "0", "TEST": "0", "CLKBAD": "0"})]
     with pytest.raises(compare.CompareError):
         compare.check_inputs(bad, stimulus)
+
+
+def test_flow_environment_drops_parent_make():
+    base = {"PATH": "/usr/bin", "MAKEFLAGS": "-j2 --jobserver-auth=fifo:/tmp/x", "MFLAGS": "-j2",
+            "MAKELEVEL": "1", "MAKEOVERRIDES": "", "FLOW_HOME": "/opt/orfs/flow"}
+    environment = cdl.flow_environment(base)
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        assert name not in environment
+    assert environment["PATH"] == "/usr/bin"
+    assert environment["FLOW_HOME"] == "/opt/orfs/flow"
+    assert environment["TMPDIR"] == "/tmp"
+    assert "MAKEFLAGS" in base
