@@ -141,7 +141,7 @@ Quiescent supply current, tt            250 uA max                  117.2 uA    
 Loop phase margin                       45 deg min        73.6 deg               78.2 deg  extracted loop_ac
 Gain, steady input                      3.8 to 4.2 V/V    3.899                  4.012     extracted fullscale
 Gain at 4 kHz, 70% of full scale, tt    11.79 to 12.29 dB           11.95 dB               extracted tone4k
-Model gain less transistor gain, 4 kHz  within 0.3 dB               +0.019 dB              model     agree
+Model gain less transistor gain, 4 kHz  within 0.3 dB     -0.056 dB +0.011 dB    +0.043 dB model     agree
 CMFB phase margin                       45 deg min        69.1 deg               73.5 deg  extracted cmfb_ac
 CMFB phase margin, drawn block alone    45 deg min        69.1 deg               73.5 deg  extracted core_cmfb_ac
 Sense buffer phase margin               45 deg min        101.7 deg              113.7 deg schematic sense_ac
@@ -161,15 +161,15 @@ and the worst sigma together, which fall at different corners and give
 The transistor figures above were simulated with interim control gates in
 place of rd_sequencer, so the start-up row does not include the sequencer's
 wait of section 6 (about 19 carrier periods). The model rows come from
-`signoff sim` of the thd and pop benches on commit 5f243cc, tt from
-build/lead/check and the other corners from the runs made while the model was
-built; each bench takes the model's parameters from block benches of the
-transistors at its corner. The agree figure compares the model at tt with
-tone4k at tt on the extracted integrator. The pop figures use 3-sigma
+the clean-clone CI run of commit afaf358 (README, section 4); each bench takes
+the model's parameters from block benches of the transistors at its corner,
+and agree simulates the whole circuit on the extracted integrator at the same
+corner. The pop figures use 3-sigma
 comparator offsets of opposite sign (25.9 mV) and an OTA offset of 1.68 mV
 from recorded mismatch runs; at zero offsets the pop is 0 mV. The enable pop
-misses its stretch limit (failures document, entry 15). The sequencer rows
-come from the same `signoff sim` run.
+misses its stretch limit (failures document, entry 15). The sequencer bench and
+reset rows come from the same run, and the flow rows from seq_flow on a clean
+clone of 902d2f8 (README, section 4).
 
 6. Sequencing
 -------------
