@@ -125,6 +125,8 @@ that makes them count costs three to four times the CPU time of a
 whole-circuit run, whose budget is already exceeded (the cpu_per_period row of
 the pending list). The item stays on the pending list as rd_sequencer_in_decks.
 One whole-circuit idle run at tt with the flow's netlist and trtol=1
-chgtol=1e-17 was started outside CI (build/seqwc, `signoff sim` with a scratch
-configuration that swaps the gates for the netlist); its result is recorded in
-the README when it ends.
+chgtol=1e-17 was started outside CI (`signoff sim` with a scratch
+configuration that swaps the gates for the netlist). It had used 105 minutes
+of CPU without ending when this was written, against 20.5 minutes for the
+same bench with the netlist at the default step control, so no figure of it
+is given here.
