@@ -125,8 +125,10 @@ that makes them count costs three to four times the CPU time of a
 whole-circuit run, whose budget is already exceeded (the cpu_per_period row of
 the pending list). The item stays on the pending list as rd_sequencer_in_decks.
 One whole-circuit idle run at tt with the flow's netlist and trtol=1
-chgtol=1e-17 was started outside CI (`signoff sim` with a scratch
-configuration that swaps the gates for the netlist). It had used 105 minutes
-of CPU without ending when this was written, against 20.5 minutes for the
-same bench with the netlist at the default step control, so no figure of it
-is given here.
+chgtol=1e-17 was made outside CI (`signoff sim` with a scratch configuration
+that swaps the gates for the netlist, on commit 5f243cc). It took over two
+hours of CPU, against 20.5 minutes at the default step control. MUTE fell
+54.9 us after EN (about 22 carrier periods), the measurement window of 40
+periods started at 109.9 us and fitted the run, and idle printed a bridge
+offset of 0.000 mV, 117.84 uA of quiescent current, a start-up of 55.6 us and
+a pop of 0.043 mV across the receiver.
