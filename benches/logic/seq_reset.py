@@ -76,16 +76,19 @@ def count_unsafe(samples):
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-def simulate(folder, enable, test):
+def compile_bench(folder):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise ResetError("Icarus Verilog (iverilog, vvp) is not installed")
     image = folder / "seq_reset.vvp"
-    if not image.exists():
-        compiled = subprocess.run(
-            ["iverilog", "-g2012", "-o", str(image), str(RTL), str(TESTBENCH)],
-            capture_output=True, text=True, timeout=TIMEOUT_S)
-        if compiled.returncode != 0:
-            raise ResetError("iverilog failed:\n" + compiled.stdout + compiled.stderr)
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), str(RTL), str(TESTBENCH)],
+        capture_output=True, text=True, timeout=TIMEOUT_S)
+    if compiled.returncode != 0:
+        raise ResetError("iverilog failed:\n" + compiled.stdout + compiled.stderr)
+    return image
+
+
+def simulate(folder, image, enable, test):
     run = subprocess.run(["vvp", "-n", str(image), f"+EN={enable}", f"+TEST={test}"],
                          capture_output=True, text=True, timeout=TIMEOUT_S)
     (folder / f"seq_reset_en{enable}_test{test}.log").write_text(run.stdout + run.stderr)
@@ -100,8 +103,9 @@ def main():
     unknown = 0
     unsafe = 0
     try:
+        image = compile_bench(folder)
         for enable, test in itertools.product((0, 1), (0, 1)):
-            samples = simulate(folder, enable, test)
+            samples = simulate(folder, image, enable, test)
             unknown += count_unknown(samples)
             unsafe += count_unsafe(samples)
     except (ResetError, subprocess.TimeoutExpired) as error:

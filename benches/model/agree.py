@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 from rdmeas import post  # noqa: E402
 from rdmeas.waveform import MeasurementError  # noqa: E402
-from rdmodel import model, parameters  # noqa: E402
+from rdmodel import blocks, model, parameters  # noqa: E402
 from rdmodel.figures import parse_figures, require  # noqa: E402
 
 FREQUENCY = 4e3
@@ -22,16 +22,15 @@ TRANSISTOR_MINUTES = 90
 
 
 def whole_circuit_deck(header, netlist, bench="benches/tone4k.sp"):
-    """The project's tone4k deck with the header, netlist and pin file spelled out."""
-    lines = (ROOT / bench).read_text().splitlines()
+    """The project's tone4k deck with the header and netlist, and the pin file spelled out."""
     pins = (ROOT / "benches/common/pins.spice").read_text().replace("$ROOT", str(ROOT))
-    body = []
-    for line in lines[1:]:
+    lines = []
+    for line in blocks.block_deck(bench, header, netlist).splitlines():
         if line.strip().lower().startswith(".include") and "pins.spice" in line:
-            body.extend(pins.splitlines())
+            lines.extend(pins.splitlines())
         else:
-            body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+            lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def run_transistors(folder, header, netlist, vdd):
