@@ -16,7 +16,7 @@ setup:
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-build: sizing layout
+build: sizing layout sequencer
 
 sizing: build/sizing/gmid.csv
 
@@ -28,11 +28,16 @@ layout: build/layout/rd_integrator.gds
 build/layout/rd_integrator.gds: $(wildcard layout/*.py) | setup
 	$(PYTHON) layout/rd_integrator.py --out $@
 
-# The stock flow's netlist of the sequencer on the kit's cell SPICE, for the
-# recorded whole-circuit run outside CI (doc/sequencer.rst)
-sequencer: build/sequencer/rd_sequencer.spice
+# The stock flow's netlist of the sequencer: on the kit's cell SPICE
+# (rd_sequencer.spice, for the recorded runs of doc/sequencer.rst), and its pin
+# cells on transistors around the gate-level netlist in Icarus
+# (rd_sequencer_cosim.spice, in every deck)
+sequencer: build/sequencer/rd_sequencer_cosim.spice
 
-build/sequencer/rd_sequencer.spice: rtl/rd_sequencer.sv $(wildcard flow/*)
+build/sequencer/rd_sequencer_cosim.spice: build/sequencer/rd_sequencer.spice flow/cosim.py flow/rd_sequencer_cosim.sv
+	$(PYTHON) flow/cosim.py build/sequencer
+
+build/sequencer/rd_sequencer.spice: rtl/rd_sequencer.sv flow/cdl.py flow/config.mk flow/constraint.sdc
 	TMPDIR=/tmp $(PYTHON) flow/cdl.py build/sequencer
 
 # Picture of the drawn block for the documents, by KLayout's Python module

@@ -5,10 +5,10 @@
 .subckt ridgedrive INP INN OUTP OUTN EN TEST VTEST VREF IBIAS VDD VSS PVDD PVSS
 
 * ------------------------------------------------------------------------------
-* Bias and control
+* Bias and sequencer
 * ------------------------------------------------------------------------------
 XBIAS  IBIAS ON IBOTA IBCAR IBCMP1 IBCMP2 IBSNS VDD VSS rd_bias
-XCTRL  EN TEST CLKBAD ON BEN RST MUTE SEN VDD VSS rd_control
+XSEQ   EN TEST CLK CLKBAD ON BEN RST MUTE SEN VDD VSS rd_sequencer
 
 * ------------------------------------------------------------------------------
 * Loop

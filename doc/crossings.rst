@@ -110,7 +110,8 @@ rd_sense           sense_ac (1.1)                blk_sense_edge (1.5),       sen
 
 ``make crossings`` runs the shortest bench of each block together with
 offset_mc, blk_sense_edge and sense_ac at every crossing. rd_bias and
-rd_control have no bench of their own and take part in every run above.
+rd_control (the interim control gates of those runs, since replaced by
+rd_sequencer) have no bench of their own and take part in every run above.
 
 2.2 Figures
 ~~~~~~~~~~~

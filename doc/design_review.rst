@@ -154,9 +154,12 @@ The table lists every finding with its present cover.
        masters, wrapped with VDD and VSS ports.
      - flow/cdl.py writes the wrapped CDL, checked port by port against the
        kit's cell SPICE. In ngspice its flip-flops count correctly only with
-       trtol=1 and chgtol=1e-17, at three to four times the CPU, so the
-       interim rd_control gates still act in the whole-circuit decks and the
-       item stands on the pending list (sequencer document, section 4).
+       a step limit near their own edges (0.1 ns, about 109 s of CPU a
+       carrier period for the sequencer alone), so the decks run the flow's
+       pin cells on transistors around its gate-level netlist in Icarus
+       (flow/cosim.py), which the sequencer bench compares with the RTL
+       period by period at every corner. The transistor netlist in the decks
+       stands on the pending list (sequencer document, section 4).
    * - R13
      - The CI estimate reached 38 to 40 minutes with the layout, the model,
        the sequencer and the remaining faults run in sequence.

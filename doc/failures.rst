@@ -159,9 +159,22 @@ integration in a 25 us one. The kit's cell SPICE also carries no junction areas;
 from Magic's extraction of the kit's layout, 1 ns and 4 ns PULSE clocks
 counted correctly, but a clock without breakpoints still did not. trtol=1 with
 chgtol=1e-17 gives 0 mismatches against Icarus over 30 periods at tt and
-slow_cold, at about three to four times the CPU time. The whole-circuit decks
-therefore keep the interim transistor gates, and the sequencer's integration
-stays on the pending list (doc/sequencer.rst).
+slow_cold, at about three to four times the CPU time.
+
+Those 30 periods had a PULSE clock, whose edges set breakpoints. With the
+clock of a sine through two inverters, which sets none, as in the whole
+circuit, the sequencer alone failed at the default step control, where the
+OFF state flop fell on a falling CLK edge, and with trtol=1 chgtol=1e-17,
+where the second EN synchroniser flop took its input on the same edge as the
+first. In both runs BEN never rose. With a 0.1 ns step limit the same run was right, at 851 s of
+CPU for 19.5 us (about 109 s a carrier period, against 7.7 s for the whole
+circuit at the default step control). The flip-flops are therefore right only
+where the step follows their own internal edges, and ngspice has no step limit
+for one subcircuit. Fix: the decks' rd_sequencer (flow/cosim.py) keeps the
+flow's pin cells on the kit's transistors and runs the flow's gate-level
+netlist between them in Icarus through d_cosim; the sequencer bench compares
+it with the RTL period by period at every corner. The flow's transistor
+netlist stays out of the decks (pending list, doc/sequencer.rst).
 
 13. THD of the model aliased over 8 periods
 -------------------------------------------
@@ -227,3 +240,17 @@ with -j 2, whose jobserver and level reach the flow's own make through the
 environment. The flow now starts without MAKEFLAGS, MFLAGS, MAKELEVEL and
 MAKEOVERRIDES, and the same call under a parent `make -j 2` then routed with
 no violation and printed 0.586 ns and 0.111 ns of slack.
+
+20. Test-pin bench after the sequencer entered the decks
+--------------------------------------------------------
+
+With the sequencer's logic in Icarus through d_cosim, testpin at tt measured
+nothing: its deck ran two transients in one ngspice, one for each sign of the
+forced offset, and the second stopped with "This VVP simulation has already
+run and can not be reused" and a co-simulator with no ports. Icarus's run
+starts once a process. testpin is now a command bench (benches/testpin.py)
+that runs the deck once for each sign, each in its own ngspice and folder,
+side by side, and fails on that message or any ngspice error in either log.
+A first try of it failed on "Cannot read environmental variable ROOT": the pin
+file includes the top level through $ROOT, which ngspice reads from the
+environment, so the bench now sets it.

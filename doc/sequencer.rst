@@ -108,6 +108,9 @@ seq_bench (Icarus, model)        power-up, enable, TEST at four carrier         
                                  benches/blocks/sequencer.sp
 Netlist in ngspice against       benches/blocks/sequencer.sp, first 30         0 mismatches at tt and
 Icarus, period by period         periods, trtol=1 chgtol=1e-17                  slow_cold, 9.1 CPU min each
+Decks' sequencer against the     sequencer bench: benches/blocks/sequencer.sp  0 mismatches in 165
+RTL, period by period            on the flow/cosim.py netlist, then            periods at tt, MUTE 19
+                                 sequencer_compare.py                          periods after EN
 ================================ ============================================= ==========================
 
 The full 165-period ngspice comparison with those options was not completed:
@@ -118,17 +121,52 @@ document (entry 12).
 4. In the whole circuit
 -----------------------
 
-The flow's netlist does not yet replace the interim transistor gates
-(cells/rd_control.spice) in the whole-circuit benches. At the default step
-control its flip-flops capture at random in ngspice, and the step control
-that makes them count costs three to four times the CPU time of a
-whole-circuit run, whose budget is already exceeded (the cpu_per_period row of
-the pending list). The item stays on the pending list as rd_sequencer_in_decks.
-One whole-circuit idle run at tt with the flow's netlist and trtol=1
+The whole-circuit benches take rd_sequencer from
+build/sequencer/rd_sequencer_cosim.spice, which flow/cosim.py writes from the
+flow's results (`make sequencer`, part of `make build`). The flow's pin cells
+stand there on the kit's transistor SPICE, as in the transistor netlist: the
+input buffers on EN, TEST and CLKBAD, the clock tree's root buffer on CLK and
+the output buffers on ON, BEN, RST, MUTE and SEN. So the carrier sees the
+sequencer's real clock load, and the legs, the integrator switches and the
+bias see its real drivers. Between them the flow's gate-level netlist
+(6_final.v, with the kit's functional cell models and a unit delay a cell)
+runs in Icarus through ngspice's d_cosim; it also holds a functional copy of
+the pin cells, which adds a few nanoseconds to each path. XSPICE bridges join
+the two at half the supply, the outputs with 200 ps edges into the output
+buffers. flow/rd_sequencer_cosim.sv puts the netlist's ports on one input and
+one output vector for d_cosim.
+
+The sequencer bench runs benches/blocks/sequencer.sp on this subcircuit at
+every corner and compares it with the Icarus run of the RTL period by period
+(project row sequencer_mismatches). At tt it read 0 mismatches in 165 periods
+and MUTE fell 19 periods after EN, in 7 s of wall time. With EN and TEST
+swapped on the input vector, a scratch copy of the same run read 375
+mismatches.
+
+idle at tt on this subcircuit, before commit (signoff sim idle --corner tt,
+14 min of CPU, as with the interim gates), printed a bridge offset of
+0.0031 mV, 117.9 uA of quiescent current, a start-up of 55.15 us after EN, a
+pop of 0.178 mV across the receiver and a 40-period window from 108.99 us,
+inside the 250 us run; fullscale at tt printed a gain of 3.9666 and an
+efficiency of 95.42%.
+
+The flow's transistor netlist (build/sequencer/rd_sequencer.spice) is not in
+the decks, and stands on the pending list as rd_sequencer_cdl_in_decks. Its
+flip-flops capture at random at ngspice's default step control, and are right
+only where the step follows their own edges (failures document, entry 12). The
+attempts recorded there are: trtol, reltol, chgtol, Gear and a 2 ns step limit
+in whole-circuit runs; the cells from Magic's extraction of the kit's layout;
+and, on the sequencer alone with a clock that sets no breakpoints,
+trtol=1 chgtol=1e-17 (wrong) against a 0.1 ns step limit (right, about 109 s
+of CPU a carrier period, fourteen times the whole circuit's 7.7 s). ngspice
+has no step limit for one subcircuit, so the whole circuit would run at the
+sequencer's step.
+
+One whole-circuit idle run at tt with the transistor netlist and trtol=1
 chgtol=1e-17 was made outside CI (`signoff sim` with a scratch configuration
-that swaps the gates for the netlist, on commit 5f243cc). It took over two
-hours of CPU, against 20.5 minutes at the default step control. MUTE fell
-54.9 us after EN (about 22 carrier periods), the measurement window of 40
-periods started at 109.9 us and fitted the run, and idle printed a bridge
+that swapped the interim gates for the netlist, on commit 5f243cc). It took
+over two hours of CPU, against 20.5 minutes at the default step control. MUTE
+fell 54.9 us after EN (about 22 carrier periods), the measurement window of
+40 periods started at 109.9 us and fitted the run, and idle printed a bridge
 offset of 0.000 mV, 117.84 uA of quiescent current, a start-up of 55.6 us and
 a pop of 0.043 mV across the receiver.

@@ -23,6 +23,7 @@ seq_reset = load("seq_reset", "benches/logic/seq_reset.py")
 seq_flow = load("seq_flow", "benches/logic/seq_flow.py")
 compare = load("sequencer_compare", "benches/blocks/sequencer_compare.py")
 cdl = load("cdl", "flow/cdl.py")
+cosim = load("cosim", "flow/cosim.py")
 
 
 # ------------------------------------------------------------------------------
@@ -381,3 +382,68 @@ def test_flow_environment_drops_parent_make():
     assert environment["FLOW_HOME"] == "/opt/orfs/flow"
     assert environment["TMPDIR"] == "/tmp"
     assert "MAKEFLAGS" in base
+
+
+# ------------------------------------------------------------------------------
+# Decks' sequencer
+# ------------------------------------------------------------------------------
+BUFFER = """.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 VGND A n VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 VGND n X VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__clkbuf_8 A VGND VNB VPB VPWR X
+X0 VGND A n VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def cosim_netlist(extra=""):
+    body = ["Xin_en EN VSS VSS VDD VDD n_en sky130_fd_sc_hd__buf_1",
+            "Xin_test TEST VSS VSS VDD VDD n_test sky130_fd_sc_hd__buf_1",
+            "Xclk CLK VSS VSS VDD VDD n_clk sky130_fd_sc_hd__clkbuf_8",
+            "Xin_bad CLKBAD VSS VSS VDD VDD n_bad sky130_fd_sc_hd__buf_1",
+            "Xlogic n_en VSS VSS VDD VDD n_x sky130_fd_sc_hd__inv_1"]
+    body += [f"Xout_{port.lower()} n_x VSS VSS VDD VDD {port} sky130_fd_sc_hd__buf_1"
+             for port in ("ON", "BEN", "RST", "MUTE", "SEN")]
+    return ("* test netlist\n.subckt rd_sequencer EN TEST CLK CLKBAD ON BEN RST MUTE SEN VDD VSS\n"
+            + "\n".join(body) + "\n" + extra + ".ends rd_sequencer\n" + BUFFER)
+
+
+def test_cosim_known_answer():
+    text = cosim.write_subckt(cosim_netlist(), Path("/run/seq.vvp"))
+    lines = text.splitlines()
+    assert ".subckt rd_sequencer EN TEST CLK CLKBAD ON BEN RST MUTE SEN VDD VSS" in lines
+    # input cells keep their input pin and hand their output to the bridge, in IN[3:0] order
+    assert "Xin_en EN VSS VSS VDD VDD en_pin sky130_fd_sc_hd__buf_1" in lines
+    assert "Xclk CLK VSS VSS VDD VDD clk_pin sky130_fd_sc_hd__clkbuf_8" in lines
+    assert "Ain [en_pin test_pin clk_pin clkbad_pin] [en_d test_d clk_d clkbad_d] seq_in" in lines
+    assert "Alogic [en_d test_d clk_d clkbad_d] [on_d ben_d rst_d mute_d sen_d] seq_logic" in lines
+    assert '.model seq_logic d_cosim simulation="ivlng" sim_args=["/run/seq.vvp"]' in lines
+    # output cells are driven by the bridge and keep their port
+    assert "Xout_ben ben_drv VSS VSS VDD VDD BEN sky130_fd_sc_hd__buf_1" in lines
+    # the logic cell between stays in Icarus; only the pin cells' masters follow
+    assert not any(line.startswith("Xlogic") for line in lines)
+    assert text.count(".subckt sky130_fd_sc_hd__") == 2
+    assert "inv_1" not in text
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (cosim_netlist().replace("Xin_test TEST", "Xin_test n_en"), "port TEST"),
+    (cosim_netlist("Xtwice n_x VSS VSS VDD VDD BEN sky130_fd_sc_hd__buf_1\n"), "2 cells have port BEN"),
+    (cosim_netlist().replace("MUTE SEN VDD VSS\n", "MUTE SEN VSS VDD\n", 1), "ports"),
+    (cosim_netlist().replace(".subckt rd_sequencer", ".subckt other"), "no .subckt rd_sequencer"),
+    (cosim_netlist().replace(".ends rd_sequencer", ""), "nested"),
+    (cosim_netlist().replace("sky130_fd_sc_hd__clkbuf_8\n", "sky130_fd_sc_hd__clkbuf_16\n", 1), "clkbuf_16"),
+    (cosim_netlist().replace("Xclk CLK VSS VSS VDD VDD n_clk", "Xclk CLK VSS VSS VDD n_clk"), "5 nodes"),
+])
+def test_cosim_broken_netlist_fails(netlist, message):
+    with pytest.raises(cosim.CosimError, match=message):
+        cosim.write_subckt(netlist, Path("/run/seq.vvp"))
+
+
+def test_cosim_missing_netlist_fails(tmp_path):
+    with pytest.raises(cosim.CosimError, match="missing"):
+        cosim.compile_image(tmp_path / "6_final.v", tmp_path / "seq.vvp")

@@ -41,10 +41,10 @@ Crst       RST     0      20f
 Cmute      MUTE    0      20f
 Csen       SEN     0      20f
 
-* A flip-flop holds a few fC, below the default chgtol, so the step control
-* let a clock edge pass in one step and flops captured at random. The tighter
-* truncation error resolves every edge (Gear alone did not).
-.option trtol=1 chgtol=1e-17
+* The signoff netlist is the decks' rd_sequencer (flow/cosim.py), whose logic
+* runs in Icarus. The recorded runs of the flow's transistor netlist in place
+* of it added .option trtol=1 chgtol=1e-17, without which its flip-flops
+* captured at random (doc/sequencer.rst).
 
 .control
 set num_threads=1
