@@ -40,6 +40,13 @@ build/sequencer/rd_sequencer_cosim.spice: build/sequencer/rd_sequencer.spice flo
 build/sequencer/rd_sequencer.spice: rtl/rd_sequencer.sv flow/cdl.py flow/config.mk flow/constraint.sdc
 	TMPDIR=/tmp $(PYTHON) flow/cdl.py build/sequencer
 
+# The flow's netlist is the sequencer's schematic in the library
+# (cells/rd_sequencer.spice, committed); signoff's rebuilt check compares the
+# two, so renew the copy after any change to the RTL or the flow
+.PHONY: sequencer-schematic
+sequencer-schematic: build/sequencer/rd_sequencer.spice
+	cp $< cells/rd_sequencer.spice
+
 # Picture of the drawn block for the documents, by KLayout's Python module
 layout-png: build/layout/rd_integrator.gds
 	$${PYTHON_EXE:-python3} doc/plots/layout_png.py $< doc/rd_integrator_layout.png

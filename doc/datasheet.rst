@@ -191,9 +191,10 @@ at power-up before the carrier runs. CLKBAD resets the sequencer, which takes
 the legs low, shorts Cint and mutes at once. The reset state of every output
 is the safe state. With the synchronisers MUTE falls 19 carrier periods after
 EN. The sequencer's states, its flow results and its tests are given in the
-sequencer document. Its standard-cell netlist does not yet act in the
-whole-circuit benches, which run the interim gates (ON = EN, BEN = EN and not
-CLKBAD, RST = not BEN, MUTE = TEST or not BEN).
+sequencer document. In the whole-circuit benches the flow's pin cells of the
+sequencer are transistors and its gate-level netlist runs between them in
+Icarus (sequencer document, section 4); the flow's transistor netlist does not
+stand in them.
 
 7. Test mode
 ------------

@@ -254,3 +254,18 @@ side by side, and fails on that message or any ngspice error in either log.
 A first try of it failed on "Cannot read environmental variable ROOT": the pin
 file includes the top level through $ROOT, which ngspice reads from the
 environment, so the bench now sets it.
+
+21. Sequencer with no schematic at the slow corners
+---------------------------------------------------
+
+The clean-clone run of 400d66a failed idle, fullscale and sequencer with
+"schematic of rd_sequencer: there is no file cells/rd_sequencer.spice", while
+the same benches had passed at tt through `signoff sim`. rd_control's
+schematic had gone with it, and the sequencer had only its configured netlist.
+A configuration with the sequencer bench alone passed at tt and failed at once
+at slow_cold: at a corner with res and cap set, signoff reads each library
+cell's schematic even where [[cell]] gives a netlist, and the run still
+simulates the netlist (its cells file held no line of a marked schematic). The
+flow's transistor netlist is now committed as the sequencer's schematic by
+make sequencer-schematic, and signoff's rebuilt check compares it with the one
+the build writes; the same configuration then passed at tt and slow_cold.

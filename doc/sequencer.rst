@@ -84,7 +84,9 @@ their synchronisers take them. flow/cdl.py writes
 build/sequencer/rd_sequencer.spice from the flow's own CDL (write_cdl against
 the platform's masters): the top cell with VPWR and VPB on VDD and VGND and VNB
 on VSS, followed by the kit's SPICE of each cell used, whose port order equals
-the masters' for every cell used.
+the masters' for every cell used. This netlist is the sequencer's schematic
+in the library: make sequencer-schematic copies it to cells/rd_sequencer.spice,
+which is committed, and signoff's rebuilt check compares the two on every run.
 
 3. Verification
 ---------------

@@ -206,7 +206,8 @@ def build_wrapper(cdl_text, masters_text, library_text):
     text = [
         f"* {DESIGN}.spice: standard-cell netlist of {DESIGN} for ngspice",
         "* Written by flow/cdl.py from the flow's 6_final.cdl and the kit's cell",
-        "* SPICE; not to be edited.",
+        "* SPICE; not to be edited. Committed as the cell's schematic,",
+        "* cells/rd_sequencer.spice, by make sequencer-schematic.",
         f"* {len(kept)} cells, {transistors} transistors; "
         f"{len(instances) - len(kept)} tap, fill and decap cells left out",
         "",

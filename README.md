@@ -46,7 +46,7 @@ one of the kit's precision widths (1.41 um, or 0.35 um for the 100 kohm units).
 | rd_bridge_leg | non-overlap logic with immediate blocking, tapered drivers on PVDD, 2 ohm NMOS and 3 ohm PMOS switches |
 | rd_sense | 1.2 Mohm and 30 pF first pole, gain-8 difference amplifier with 12 Mohm and 1.37 pF feedback, two-stage buffer |
 | rd_bias | NMOS reference diode for IBIAS and a mirror bank gated by ON |
-| rd_sequencer | SystemVerilog in `rtl/`: reset synchroniser on CLKBAD, two-flop synchronisers on EN and TEST, 8 periods for bias, CMFB and carrier, BEN and RST on one valley, mute released 8 periods later unless TEST holds it, the reverse on EN falling. Synthesised by the kit's stock OpenROAD flow (`flow/`), 73 cells. In the whole-circuit benches its pin cells are the kit's transistors and the flow's gate-level netlist runs between them in Icarus through ngspice's d_cosim (`flow/cosim.py`); the flow's transistor netlist is not in them (`doc/sequencer.rst`) |
+| rd_sequencer | SystemVerilog in `rtl/`: reset synchroniser on CLKBAD, two-flop synchronisers on EN and TEST, 8 periods for bias, CMFB and carrier, BEN and RST on one valley, mute released 8 periods later unless TEST holds it, the reverse on EN falling. Synthesised by the kit's stock OpenROAD flow (`flow/`), 73 cells. In the whole-circuit benches its pin cells are the kit's transistors and the flow's gate-level netlist runs between them in Icarus through ngspice's d_cosim (`flow/cosim.py`); the flow's transistor netlist, committed as `cells/rd_sequencer.spice` by `make sequencer-schematic` and compared with the build by signoff, is not in them (`doc/sequencer.rst`) |
 
 The real-number model in `model/` is SystemVerilog, one module a block, with the
 unchanged sequencer RTL inside. It takes its parameters from block benches of
