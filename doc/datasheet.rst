@@ -108,7 +108,7 @@ Receiver                       200 ohm + 2 mH  200 ohm + 2 mH
 The limits are the specification's. The figures are the least and the
 greatest over the four corners below (and over 30 fixed-seed mismatch samples
 where a sigma is given), with the tt figure where the results give it. They
-come from the clean-clone run of commit 0880e3a (ridgedrive, section 4,
+come from the clean-clone CI run of commit 0169de0 (ridgedrive, section 4,
 Results). "Extracted" means the capacitance extraction of the drawn
 rd_integrator with every other block on its schematic, and "schematic" means
 every block on its schematic.
@@ -127,49 +127,49 @@ The characteristics are given below.
 ======================================= ================= ========= ============ ========= ========= ==============================
 Parameter                               Limit             Min       Typical      Max       Netlist   Bench
 ======================================= ================= ========= ============ ========= ========= ==============================
-Bridge offset, inputs shorted, mean     within 25 mV      -0.002 mV 0.015 mV     0.111 mV  extracted idle
+Bridge offset, inputs shorted, mean     within 25 mV      -0.001 mV 0.003 mV     0.003 mV  extracted idle
 Bridge offset, sigma                    8.333 mV max      2.71 mV   2.755 mV     2.80 mV   extracted offset_mc, 30 samples
-Bridge offset, abs(mean) + 3 sigma      25 mV max         8.13 mV   8.28 mV      8.44 mV   extracted idle, offset_mc
-Test-pin reading / 8 less offset, mean  within 5 mV       -0.79 mV               0.58 mV   extracted testpin
-Test-pin reading / 8 less offset, sigma 1.667 mV max                             0.64 mV   schematic testpin_mc, 30 samples
-Test-pin error, abs(mean) + 3 sigma     5 mV max                                 2.71 mV   both      testpin, testpin_mc
+Bridge offset, abs(mean) + 3 sigma      25 mV max         8.13 mV   8.27 mV      8.39 mV   extracted idle, offset_mc
+Test-pin reading / 8 less offset, mean  within 5 mV       0.015 mV  0.130 mV     0.254 mV  extracted testpin
+Test-pin reading / 8 less offset, sigma 1.667 mV max      0.60 mV   0.62 mV      0.64 mV   schematic testpin_mc, 30 samples
+Test-pin error, abs(mean) + 3 sigma     5 mV max                                 2.18 mV   both      testpin, testpin_mc
 THD, 1 kHz, 70% of full scale           1% max            0.038%    0.059%       0.066%    model     thd
 THD, 1 kHz, 70% of full scale, stretch  0.1% max          0.038%    0.059%       0.066%    model     thd
 Enable pop across the receiver, stretch 20 mV max         21.6 mV   25.7 mV      29.6 mV   model     pop (unmet)
-Efficiency, full scale, slow_hot        80% min                     95.24%                 extracted fullscale
-Quiescent supply current, tt            250 uA max                  117.2 uA               extracted idle
-Loop phase margin                       45 deg min        73.6 deg               78.2 deg  extracted loop_ac
-Gain, steady input                      3.8 to 4.2 V/V    3.899                  4.012     extracted fullscale
-Gain at 4 kHz, 70% of full scale, tt    11.79 to 12.29 dB           11.95 dB               extracted tone4k
-Model gain less transistor gain, 4 kHz  within 0.3 dB     -0.056 dB +0.011 dB    +0.043 dB model     agree
-CMFB phase margin                       45 deg min        69.1 deg               73.5 deg  extracted cmfb_ac
+Efficiency, full scale, slow_hot        80% min                     95.25%                 extracted fullscale
+Quiescent supply current, tt            250 uA max                  117.9 uA               extracted idle
+Loop phase margin                       45 deg min        73.6 deg  76.0 deg     78.2 deg  extracted loop_ac
+Gain, steady input                      3.8 to 4.2 V/V    3.900     3.967        4.013     extracted fullscale
+Gain at 4 kHz, 70% of full scale, tt    11.79 to 12.29 dB           11.985 dB              extracted tone4k
+Model gain less transistor gain, 4 kHz  within 0.3 dB     -0.059 dB -0.023 dB    +0.050 dB model     agree
+CMFB phase margin                       45 deg min        69.1 deg  70.8 deg     73.5 deg  extracted cmfb_ac
 CMFB phase margin, drawn block alone    45 deg min        69.1 deg               73.5 deg  extracted core_cmfb_ac
-Sense buffer phase margin               45 deg min        101.7 deg              113.7 deg schematic sense_ac
-Start-up, EN to a settled receiver      200 us max        3.7 us                 4.0 us    extracted idle
+Sense buffer phase margin               45 deg min        101.7 deg 106.7 deg    113.7 deg schematic sense_ac
+Start-up, EN to a settled receiver      200 us max        52.4 us   55.2 us      57.3 us   extracted idle
 Sequencer bench failures of 87 checks   0                           0                      RTL       seq_bench
 Sequencer outputs unknown after reset   0                           0                      RTL       seq_reset
 Sequencer routing violations            0                           0                      flow      seq_flow
 Sequencer slack, slow and fast Liberty  0 ns min          0.111 ns               0.586 ns  flow      seq_flow
+Sequencer outputs unlike the RTL's      0 (project row)   0                      0         pins+gate sequencer, 165 periods
 ======================================= ================= ========= ============ ========= ========= ==============================
 
 The offset sigma of 30 samples is known to about 13%. The efficiency and
 quiescent rows are judged at one corner each, slow_hot and tt, and the typical
 column holds that figure. The bridge offset row is judged on the worst mean
 and the worst sigma together, which fall at different corners and give
-8.50 mV.
+8.39 mV.
 
-The transistor figures above were simulated with interim control gates in
-place of rd_sequencer, so the start-up row does not include the sequencer's
-wait of section 6 (about 19 carrier periods). The model rows come from
-the clean-clone CI run of commit afaf358 (README, section 4); each bench takes
-the model's parameters from block benches of the transistors at its corner,
-and agree simulates the whole circuit on the extracted integrator at the same
-corner. The pop figures use 3-sigma
+The transistor figures above were simulated with the sequencer in every
+whole-circuit bench: its pin cells on the kit's transistors and the flow's
+gate-level netlist between them in Icarus ("pins+gate" above), so the start-up
+row includes the sequencer's wait of section 6. The model rows come from the
+same run; each bench takes the model's parameters from block benches of the
+transistors at its corner, and agree simulates the whole circuit on the
+extracted integrator at the same corner. The pop figures use 3-sigma
 comparator offsets of opposite sign (25.9 mV) and an OTA offset of 1.68 mV
 from recorded mismatch runs; at zero offsets the pop is 0 mV. The enable pop
-misses its stretch limit (failures document, entry 15). The sequencer bench and
-reset rows come from the same run, and the flow rows from seq_flow on a clean
-clone of 902d2f8 (README, section 4).
+misses its stretch limit (failures document, entry 15). The sequencer bench,
+reset and flow rows come from the same run.
 
 6. Sequencing
 -------------
@@ -189,8 +189,11 @@ rises on one valley.
 The watchdog raises CLKBAD when no CLK edge has come for about 4 periods, and
 at power-up before the carrier runs. CLKBAD resets the sequencer, which takes
 the legs low, shorts Cint and mutes at once. The reset state of every output
-is the safe state. With the synchronisers MUTE falls 19 carrier periods after
-EN. The sequencer's states, its flow results and its tests are given in the
+is the safe state. With CLKBAD already low and the clock running, the
+synchronisers included, MUTE falls 19 carrier periods after EN (sequencer
+bench). In the whole circuit, where the carrier starts with EN, idle at tt on
+commit 0169de0 raised BEN 33.2 us after EN, at the 14th CLK rising edge, and
+released MUTE 8 periods later, 52.7 us after EN at the 22nd edge. The sequencer's states, its flow results and its tests are given in the
 sequencer document. In the whole-circuit benches the flow's pin cells of the
 sequencer are transistors and its gate-level netlist runs between them in
 Icarus (sequencer document, section 4); the flow's transistor netlist does not
@@ -211,9 +214,11 @@ currents and the gain is described in the production test procedure.
 --------------------------
 
 Each curve names its runs in its caption. The curves are made by
-``doc/plots/datasheet.py`` from whole-circuit and mismatch runs of commit
-01b189c, on the extracted rd_integrator with the interim control gates and
-the other blocks on their schematics.
+``doc/plots/datasheet.py`` from whole-circuit and mismatch runs on the
+extracted rd_integrator with the other blocks on their schematics: the
+efficiency and offset curves from runs of commit 01b189c, which ran interim
+control gates in place of the sequencer, and the enable sequence from a run
+of commit 0169de0 with the sequencer.
 
 8.1 Efficiency
 ~~~~~~~~~~~~~~
@@ -257,12 +262,14 @@ circuit (idle), 0.015 mV at tt.
 8.3 Enable sequence
 ~~~~~~~~~~~~~~~~~~~
 
-The curve shows idle at tt with the interim control gates, so the bridge
-starts when CLKBAD falls and not after the sequencer's wait. The receiver
-stays within 0.003 mV up to the start of the measurement window (pop_mv of
-idle). Later the two legs' edges part by a few nanoseconds at times, and each
-such part moves the receiver voltage by up to about 2 mV, which decays with
-the receiver's L/R of 10 us.
+The curve shows idle at tt on commit 0169de0, with the sequencer's pin cells
+on transistors and its gate-level netlist in Icarus. EN rises at 5.0 us and
+the carrier starts with it; BEN rises and RST falls at 38.2 us, and MUTE
+falls at 57.7 us. The receiver voltage stays within 0.0001 mV up to BEN and
+within 0.011 mV from BEN to the mute release.
+From the mute release the two legs' edges part by a few nanoseconds at times,
+and each such part moves the receiver voltage by up to about 0.18 mV (pop_mv
+of idle, 0.178 mV), which decays with the receiver's L/R of 10 us.
 
 .. figure:: plots/enable_sequence.png
 

@@ -150,7 +150,11 @@ idle at tt on this subcircuit, before commit (signoff sim idle --corner tt,
 0.0031 mV, 117.9 uA of quiescent current, a start-up of 55.15 us after EN, a
 pop of 0.178 mV across the receiver and a 40-period window from 108.99 us,
 inside the 250 us run; fullscale at tt printed a gain of 3.9666 and an
-efficiency of 95.42%.
+efficiency of 95.42%. In the clean-clone CI run of commit 0169de0 the sequencer
+bench printed no mismatch in 165 periods at each of the four locked corners,
+idle printed a start-up of 52.4 us to 57.3 us and a bridge offset of
+-0.0005 mV to 0.0031 mV, and every measurement window fitted its run
+(README, section 4).
 
 The flow's transistor netlist (build/sequencer/rd_sequencer.spice) is not in
 the decks, and stands on the pending list as rd_sequencer_cdl_in_decks. Its

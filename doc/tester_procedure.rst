@@ -18,9 +18,10 @@ the bridge offset.
 The same set-up also gives the quiescent current, the shutdown current and
 the gain at 1 kHz.
 
-Every simulated figure below names its run. Figures marked 0880e3a come from
-the clean-clone run of commit 0880e3a whose results table is in ridgedrive,
-section 4 (Results). In that run rd_integrator was simulated from its
+Every simulated figure below names its run. Figures marked 0169de0 come from
+the clean-clone run of commit 0169de0 whose results table is in ridgedrive,
+section 4 (Results), and figures marked 0880e3a from the earlier clean-clone
+run of commit 0880e3a. In both runs rd_integrator was simulated from its
 capacitance extraction and every other block from its schematic. Block
 figures come from the block testbenches at the four locked corners (Block
 testbenches), on schematics except rd_integrator, which is extracted.
@@ -72,11 +73,14 @@ Rin + Rs to a common node, so the OTA offset sees the same noise gain of 5
 as in use and the input pins have no effect. TEST also raises SEN, which
 powers the sense buffer.
 
-The figures of 0880e3a were simulated with interim control gates in place of
-the sequencer. These gave BEN = EN and not CLKBAD and MUTE = TEST or not BEN,
+The figures of 0169de0 were simulated with the sequencer in every
+whole-circuit bench (its pin cells on transistors, its gate-level netlist in
+Icarus). In idle at tt of that commit, with TEST low, BEN rose 33.2 us after
+EN, at the 14th carrier clock edge, and MUTE fell 52.7 us after EN. The
+figures of 0880e3a were simulated with interim control gates in place of the
+sequencer. These gave BEN = EN and not CLKBAD and MUTE = TEST or not BEN,
 so MUTE was held by TEST in the same way, but the bridge started when CLKBAD
-fell, 2.76 us after EN at tt (blk_carrier, Block testbenches, section 2),
-instead of about 20 carrier periods later.
+fell, 2.76 us after EN at tt (blk_carrier, Block testbenches, section 2).
 
 4. Bridge offset
 ----------------
@@ -93,11 +97,16 @@ Part                         Time       Source
 Sequencer to the bridge      61 us      20 carrier periods at 328.7 kHz, the slowest carrier
                                         of the specification's ranges (Crossings, mismatch and
                                         events, section 2.2, schematic)
-Loop settling                4.0 us     startup, worst over corners, slow_cold (idle, 0880e3a)
+Loop settling                4.0 us     EN to a settled bridge with the bridge enabled 2.76 us
+                                        after EN, worst over corners, slow_cold (idle, 0880e3a)
 Sense filter                 126 us     7.7 time constants of the 16.4 us pole
 Total                        191 us
 Wait used                    250 us
 ============================ ========== =======================================================
+
+With the sequencer, idle's start-up (EN to a settled bridge after the mute
+release, which TEST holds off here) is 52.4 us to 57.3 us over the locked
+corners (0169de0), inside the first two lines of the table.
 
 The sense filter has poles near 22 kHz (7.2 us) and 9.7 kHz (16.4 us). The
 buffer output can start from either rail, about 1 V from its final value. A
@@ -107,8 +116,8 @@ pole, or 7.7 of them.
 
 The 250 us also matches the verified reading. testpin reads the last 20
 carrier periods of a 300 us record with TEST high from the start, and its
-window begins about 244 us after EN at tt (20 periods of the 395 kHz carrier)
-and at least 150 us after the bridge is enabled. The test-pin error of
+window begins 247.4 us to 252.5 us after EN over the locked corners (0169de0),
+about 210 us after the bridge is enabled. The test-pin error of
 section 4.3 holds for readings taken that late.
 
 4.2 Readings
@@ -146,6 +155,13 @@ Voltmeter error at 200 mV, divided by 8         0.10 mV      required of the vol
 Guard band                                      2.81 mV      2.71 mV + 0.10 mV
 =============================================== ============ ========================================================
 
+The run of 0169de0, in which the sequencer acts and each sign of the forced
+offset runs in its own ngspice, gave a smaller error: a worst mean of
+0.254 mV (fast_cold), a worst sigma of 0.64 mV (fast_cold) and 2.18 mV at
+abs(mean) + 3 sigma (goal test_pin_3sigma_mv). The cause of the change in the
+mean, from -0.79 mV to 0.015 mV at slow_cold, has not been traced, so the
+guard band keeps the larger figure of 0880e3a.
+
 The tester's limit is therefore 25 mV - 2.81 mV = 22.19 mV, rounded down:
 
 .. code-block:: text
@@ -154,9 +170,9 @@ The tester's limit is therefore 25 mV - 2.81 mV = 22.19 mV, rounded down:
    abs(V(VTEST) - V(VREF))      <=  176.8 mV
 
 The mean and the sigma are taken at their own worst corners, so the guard
-band holds at every corner. The simulated bridge offset is 8.50 mV at
+band holds at every corner. The simulated bridge offset is 8.39 mV at
 abs(mean) + 3 sigma (goal bridge_offset_3sigma_mv, idle and offset_mc,
-extracted integrator, 0880e3a). With the worst mean of 0.111 mV and the worst
+extracted integrator, 0169de0). With the worst mean of 0.003 mV and the worst
 sigma of 2.80 mV, the 22.1 mV limit lies 7.9 sigma out and costs no
 measurable yield.
 
@@ -171,13 +187,14 @@ checks that the buffer is powered.
 ~~~~~~~~~~~~~~~~~~~~~
 
 With the inputs shorted, EN high and TEST low, the sum of the VDD and PVDD
-currents is read 1 ms after EN rises, over one line cycle. The loop settles
-in 4.0 us (section 4.1), and the 1 ms covers the sequencer and the recharge
-of the pin capacitors. The bridge legs switch in phase at idle, so the
-current carries carrier-rate pulses that the integrating meter averages.
+currents is read 1 ms after EN rises, over one line cycle. The bridge is
+settled 57.3 us after EN at worst (startup, slow_cold, idle, 0169de0), and
+the 1 ms covers that and the recharge of the pin capacitors. The bridge
+legs switch in phase at idle, so the current carries carrier-rate pulses that
+the integrating meter averages.
 
 The specification's limit is 250 uA at the typical corner. The whole circuit
-draws 117.2 uA (idle, tt, extracted integrator, 0880e3a). That figure
+draws 117.9 uA (idle, tt, extracted integrator, 0169de0). That figure
 includes the 5 uA of IBIAS, which the bench draws from the VDD pin. On the
 tester IBIAS has its own source, so its 5 uA is counted against the limit,
 and a meter error of 2 uA is allowed. The limit at test, at 1.8 V and room
@@ -195,13 +212,14 @@ one line cycle, 5 ms after the supplies are up. The specification has no
 shutdown row, and no whole-circuit testbench holds EN low for its whole
 record. The figures below are the mean supply current from 1 us to 0.5 us
 before EN rises, in whole-circuit runs made for the datasheet curves
-(build/datasheet, commit 01b189c, extracted integrator, interim control
-gates), with IBIAS left out.
+(build/datasheet, extracted integrator), with IBIAS left out: idle_tt of
+commit 0169de0 with the sequencer, and the fullscale runs of commit 01b189c
+with the interim control gates.
 
 =========== ============== ================================================
 Corner      Current        Run
 =========== ============== ================================================
-tt          0.35 uA        idle_tt, VDD and PVDD currents
+tt          0.39 uA        idle_tt, VDD and PVDD currents
 tt          0.35 uA        fullscale_tt_0p05, supply power over VDD
 slow_hot    0.21 uA        fullscale_slow_hot_0p05, supply power over VDD
 =========== ============== ================================================
@@ -245,9 +263,9 @@ readings:
 
    3.81 V/V  <=  V(receiver) / V(source)  <=  4.19 V/V
 
-The transistors give 3.899 V/V to 4.012 V/V with a steady input (main_gain,
-fullscale, lowest at fast_cold, extracted integrator, 0880e3a), and 11.95 dB
-(3.96 V/V) at 4 kHz at tt (tone4k, extracted integrator, 0880e3a). The averaged
+The transistors give 3.900 V/V to 4.013 V/V with a steady input (main_gain,
+fullscale, lowest at fast_cold, extracted integrator, 0169de0), and 11.985 dB
+(3.97 V/V) at 4 kHz at tt (tone4k, extracted integrator, 0169de0). The averaged
 loop gain at 1 kHz is 36.5 dB to 40.0 dB over the corners and lies near -90 deg
 (blk_integrator, extracted, Block testbenches, section 6), so the 1 kHz gain
 differs from the steady-input gain by about 0.01%.

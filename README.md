@@ -94,58 +94,59 @@ layout, made by `make layout-png`, is `doc/rd_integrator_layout.png`.
 
 Every figure below comes from one run of `.ci/run` (`make check`, then
 `signoff run` on both configurations side by side) on a clean clone of commit
-afaf358 with an empty HOME, in 70 minutes on 8 cores. That run ended SIGNOFF
-PASS for `signoff/rd_integrator.toml` and SIGNOFF FAIL for
-`signoff/ridgedrive.toml`, because seq_flow stopped at once under `make check`
-and its three rows gave no value (failures document, entry 19). The fix came
-in 902d2f8. On a clean clone of it the tests passed and seq_flow, started
-under a parent `make -j 2` as CI starts it, routed with no violation and
-printed the slacks below; the whole of CI was not run again. Every other row
-and all three planted faults of `signoff/ridgedrive.toml` passed in the run
-of afaf358.
+0169de0 with an empty HOME, in 64 minutes on 8 cores (one whole-circuit idle
+run for the datasheet ran beside it for its first 30 minutes). The tests
+passed (185), and the run ended SIGNOFF PASS for `signoff/rd_integrator.toml`
+and SIGNOFF PASS for `signoff/ridgedrive.toml`. The slowest run folders of
+that run were testpin at fast_cold (40 min), testpin at tt (36 min), testpin
+at slow_hot (34 min), testpin at slow_cold (34 min) and idle at fast_cold
+(27 min).
 
 The netlist column says what was simulated. "Extracted" rows ran the whole
 circuit, or the row bench, on the capacitance extraction of the drawn
 rd_integrator and on the schematics of the other blocks with estimated wire
-loads and junction areas, so signoff prints them as met on the schematic. The
-whole-circuit benches of that run ran interim control gates, which the
-sequencer (section 2) has since replaced. "Model" rows take their parameters from block benches of the
-transistors at the same corner.
+loads and junction areas, so signoff prints them as met on the schematic. In
+every whole-circuit bench the sequencer's pin cells are the kit's transistors
+and the flow's gate-level netlist runs between them in Icarus (section 2).
+"Model" rows take their parameters from block benches of the transistors at
+the same corner.
 
 The table gives the worst figure of each row over the four locked corners
 (tt, slow_hot, slow_cold, fast_cold).
 
 | Row | Limit | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| bridge_offset_mean | within 25 mV | 0.111 mV (-0.002 to 0.111) | slow_cold | idle | extracted |
+| bridge_offset_mean | within 25 mV | 0.0031 mV (-0.0005 to 0.0031) | tt | idle | extracted |
 | bridge_offset_sigma | 8.333 mV max | 2.80 mV (30 samples, 2.71 to 2.80) | slow_hot | offset_mc | extracted |
-| bridge offset, mean + 3 sigma | 25 mV max | 8.50 mV | goal | idle, offset_mc | extracted |
-| test_pin_error_mean | within 5 mV | -0.79 mV (-0.79 to 0.58) | slow_cold | testpin | extracted |
-| test_pin_error_sigma | 1.667 mV max | 0.64 mV (30 samples) | fast_cold | testpin_mc | schematic |
-| test pin, mean + 3 sigma | 5 mV max | 2.71 mV | goal | testpin, testpin_mc | extracted, schematic |
+| bridge offset, mean + 3 sigma | 25 mV max | 8.39 mV | goal | idle, offset_mc | extracted |
+| test_pin_error_mean | within 5 mV | 0.254 mV (0.015 to 0.254) | fast_cold | testpin | extracted |
+| test_pin_error_sigma | 1.667 mV max | 0.64 mV (30 samples, 0.60 to 0.64) | fast_cold | testpin_mc | schematic |
+| test pin, mean + 3 sigma | 5 mV max | 2.18 mV | goal | testpin, testpin_mc | extracted, schematic |
 | thd | 1% max | 0.066% (0.038 to 0.066) | fast_cold | thd | model |
 | thd_stretch | 0.1% max | 0.066% | fast_cold | thd | model |
 | enable_pop (stretch) | 20 mV max | 29.6 mV, unmet (21.6 to 29.6; 0 mV at zero offsets) | slow_hot | pop | model |
-| efficiency | 80% min | 95.24% | slow_hot | fullscale | extracted |
-| quiescent_current | 250 uA max | 117.2 uA | tt | idle | extracted |
+| efficiency | 80% min | 95.25% | slow_hot | fullscale | extracted |
+| quiescent_current | 250 uA max | 117.9 uA | tt | idle | extracted |
 | loop_phase_margin | 45 deg min | 73.6 deg (73.6 to 78.2) | fast_cold | loop_ac | extracted |
-| model_agreement | within 0.3 dB | -0.056 dB (-0.056 to 0.043) | slow_cold | agree | model and extracted |
-| model_thd_ratio (project row) | 0.5 to 2 | 0.78 (0.78 to 1.20) | fast_cold | agree | model and extracted |
-| main_gain_typical | 11.79 dB to 12.29 dB | 11.95 dB | tt | tone4k | extracted |
-| main_gain | 3.8 to 4.2 | 3.899 (3.899 to 4.012) | fast_cold | fullscale | extracted |
+| model_agreement | within 0.3 dB | -0.059 dB (-0.059 to 0.050) | slow_cold | agree | model and extracted |
+| model_thd_ratio (project row) | 0.5 to 2 | 1.009 (1.009 to 1.060) | slow_cold | agree | model and extracted |
+| main_gain_typical | 11.79 dB to 12.29 dB | 11.985 dB | tt | tone4k | extracted |
+| main_gain | 3.8 to 4.2 | 3.900 (3.900 to 4.013) | fast_cold | fullscale | extracted |
 | cmfb_phase_margin | 45 deg min | 69.1 deg (69.1 to 73.5) | fast_cold | cmfb_ac | extracted |
 | sense_phase_margin | 45 deg min | 101.7 deg (101.7 to 113.7) | fast_cold | sense_ac | schematic |
-| startup | 200 us max | 4.0 us (3.7 to 4.0) | slow_cold | idle | extracted |
+| startup | 200 us max | 57.3 us (52.4 to 57.3) | slow_cold | idle | extracted |
 | logic_bench_failures, logic_bench_checks | 0 failures, 1 check min | 0 of 87 | no corners | seq_bench | RTL and model |
 | logic_reset | 0 max | 0 unknown outputs | no corners | seq_reset | RTL |
-| logic_route | 0 max | 0 (run of 902d2f8 above) | flow | seq_flow | flow |
-| logic_slack_slow, logic_slack_fast | 0 ns min | 0.586 ns, 0.111 ns (hold; run of 902d2f8 above) | flow | seq_flow | flow |
+| logic_route | 0 max | 0 | flow | seq_flow | flow |
+| logic_slack_slow, logic_slack_fast | 0 ns min | 0.586 ns, 0.111 ns (hold) | flow | seq_flow | flow |
+| sequencer_mismatches (project row) | 0 max | 0 in 165 periods at each corner | all four | sequencer | pin cells and gate-level netlist |
 | cmfb_phase_margin_drawn | 45 deg min | 69.1 deg (69.1 to 73.5) | fast_cold | core_cmfb_ac | extracted |
 
 agree printed the model's and the transistors' THD at 4 kHz and 70% of full
-scale as 0.227% and 0.189% at tt, 0.218% and 0.194% at slow_hot, 0.230% and
-0.217% at slow_cold, and 0.225% and 0.289% at fast_cold. tone4k read 0.189%
-at tt.
+scale as 0.227% and 0.221% at tt, 0.218% and 0.205% at slow_hot, 0.230% and
+0.228% at slow_cold, and 0.225% and 0.219% at fast_cold. tone4k read 0.221%
+at tt. The start-up row now includes the sequencer's wait: at tt BEN rose
+33.2 us after EN and MUTE fell 52.7 us after it (datasheet, section 6).
 
 The bridge offset row is the defining figure. Its mean plus three sigma at
 each corner, on the extracted integrator, is given below with its margin to
@@ -153,10 +154,10 @@ the 25 mV row.
 
 | Corner | Mean (mV) | Sigma (mV) | Mean + 3 sigma (mV) | Margin (mV) |
 |---|---|---|---|---|
-| tt | 0.015 | 2.755 | 8.28 | 16.7 |
-| slow_hot | 0.001 | 2.796 | 8.39 | 16.6 |
-| slow_cold | 0.111 | 2.777 | 8.44 | 16.6 |
-| fast_cold | -0.002 | 2.709 | 8.13 | 16.9 |
+| tt | 0.0031 | 2.755 | 8.27 | 16.7 |
+| slow_hot | -0.0005 | 2.796 | 8.39 | 16.6 |
+| slow_cold | -0.0001 | 2.778 | 8.33 | 16.7 |
+| fast_cold | 0.0027 | 2.709 | 8.13 | 16.9 |
 
 The drawn block passes Magic's DRC and the kit's KLayout deck with no error
 and matches its schematic in netgen in the same run. All four planted faults
@@ -166,13 +167,14 @@ fails sense_phase_margin, the rd_bridge_leg fault (dead-time capacitors drawn
 90 um for 9 um) fails thd, and the sequencer fault (BEN left out of the reset)
 fails logic_reset.
 
-The pending list holds the sequencer's netlist in the whole-circuit benches,
-the CPU time a carrier period (CI took 70 minutes against its 30-minute aim;
-testpin at fast_cold alone 61 minutes), and the enable pop stretch row. The
-integrator output common mode still moves 11.3 mV to 17.6 mV at an in-phase
-bridge edge against the plan's 5 mV target; the model shows that removing the
-step would raise THD at 4 kHz from 0.22% to 0.33% (distortion document), so
-that target is no longer pursued.
+The pending list holds the flow's transistor netlist of the sequencer in the
+whole-circuit benches (they run its gate-level netlist in Icarus between its
+pin cells on transistors), the CPU time a carrier period (about 7.2 s at tt,
+and CI took 64 minutes against its 30-minute aim), and the enable pop stretch
+row. The integrator output common mode still moves 11.0 mV to 17.5 mV at an
+in-phase bridge edge against the plan's 5 mV target (cm_step_mv of idle); the
+model shows that removing the step would raise THD at 4 kHz from 0.22% to
+0.33% (distortion document), so that target is no longer pursued.
 
 The crossings of the specification's ranges, the whole-circuit mismatch runs
 and the power-up and bias-loss records are in `doc/crossings.rst`, with
