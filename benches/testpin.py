@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rdmeas import post  # noqa: E402
 from rdmeas.waveform import MeasurementError  # noqa: E402
+from rdmodel.blocks import with_includes  # noqa: E402
 
 DECK = ROOT / "benches" / "testpin.sp"
 FORCE = re.compile(r"^\.param force_a=\S+ force_b=\S+$", re.MULTILINE)
@@ -39,9 +40,7 @@ def case_deck(template, header, netlist, force_a, force_b):
     if len(FORCE.findall(template)) != 1:
         raise MeasurementError("the testpin deck needs one '.param force_a=... force_b=...' line")
     text = FORCE.sub(f".param force_a={force_a} force_b={force_b}", template)
-    text = text.replace("$ROOT", str(ROOT))
-    title, rest = text.split("\n", 1)
-    return "\n".join([title, f".include {header}", f".include {netlist}", rest])
+    return with_includes(text.replace("$ROOT", str(ROOT)), header, netlist)
 
 
 def check_log(text, case):

@@ -165,10 +165,15 @@ def run_deck(text, folder, name):
     return log
 
 
+def with_includes(text, header, netlist):
+    """A deck's text with the header and netlist included after its title."""
+    lines = text.splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
 def block_deck(relative, header, netlist):
     """A block bench of the project with the header and netlist included after its title."""
-    lines = (ROOT / relative).read_text().splitlines()
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    return with_includes((ROOT / relative).read_text(), header, netlist)
 
 
 def run_block(key, folder, header, netlist):
