@@ -55,9 +55,7 @@ layout-png: build/layout/rd_integrator.gds
 # Whole amplifier at typical
 # ------------------------------------------------------------------------------
 typical: setup build
-	for bench in idle tone4k fullscale; do \
-	  signoff sim signoff/ridgedrive.toml $$bench --corner tt || exit 1; \
-	done
+	signoff sim signoff/ridgedrive.toml idle tone4k fullscale --corner tt -j 3
 
 # One bench at one corner while designing: make bench BENCH=idle CORNER=slow_cold
 bench: build
@@ -92,6 +90,17 @@ clean:
 .PHONY: datasheet-plots
 datasheet-plots: setup build
 	$(PYTHON) doc/plots/datasheet.py --sweep --jobs 2
+
+# ------------------------------------------------------------------------------
+# CPU profile of a whole-circuit period, outside CI (doc/simulation_cost.rst)
+# ------------------------------------------------------------------------------
+.PHONY: profile
+PROFILE_CORNERS ?= tt,fast_cold
+
+profile: build
+	PROFILE_JOBS=3 signoff sim profile/profile.toml profile --corner $(PROFILE_CORNERS) \
+	  --out build/profile
+	cat build/profile/spec/profile/*/profile.md
 
 # ------------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI (doc/crossings.rst)

@@ -20,6 +20,7 @@ The folder must hold the flow's run (orfs/) and rd_sequencer.spice from
 flow/cdl.py. It gets rd_sequencer_cosim.vvp and rd_sequencer_cosim.spice.
 """
 import argparse
+import re
 import shutil
 import subprocess
 import sys
@@ -37,6 +38,9 @@ OUTPUTS = ("ON", "BEN", "RST", "MUTE", "SEN")     # OUT[4:0]
 INPUT_PIN = "A"
 OUTPUT_PIN = "X"
 COMPILE_TIMEOUT_S = 120
+DELAY = "20n"
+# characters that break the image path on the .model line (tried in ngspice 45)
+UNSAFE_PATH = re.compile(r"[\s\"',=\[\]{}]")
 
 
 class CosimError(RuntimeError):
@@ -90,6 +94,27 @@ def instance_line(name, pins, master, subckts, pin, node):
     return " ".join([name, *nodes, master])
 
 
+def logic_model(image):
+    """The .model lines of the Icarus run of the image, whose path must be absolute.
+
+    sim_args stands alone on the .model line, and simulation follows on a
+    continuation line. ngspice lowercases every line it reads and spares only
+    the quoted text of a d_cosim .model line with exactly one quoted string, so
+    a path with capitals next to a quoted simulation reached Icarus lowercased.
+
+    Icarus cannot step back. An output later than the default 1 ns after its
+    input made d_cosim cut the analog step back to it, and where ngspice then
+    rejected that step the logic stood ahead of the circuit ("time reversal").
+    A delay above the decks' 10 ns step sends every output directly."""
+    path = str(image)
+    if not Path(path).is_absolute():
+        raise CosimError(f"the image path {path} is not absolute")
+    unsafe = UNSAFE_PATH.search(path)
+    if unsafe:
+        raise CosimError(f"ngspice cannot take the image path {path!r}, which holds {unsafe.group()!r}")
+    return [f'.model seq_logic d_cosim sim_args=["{path}"]', f'+ simulation="ivlng" delay={DELAY}']
+
+
 def write_subckt(netlist_text, image):
     cells, subckts = pin_cells(netlist_text)
     digital_in = [f"{port.lower()}_d" for port in INPUTS]
@@ -113,7 +138,7 @@ def write_subckt(netlist_text, image):
         f"Ain [{' '.join(f'{port.lower()}_pin' for port in INPUTS)}] [{' '.join(digital_in)}] seq_in",
         ".model seq_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}",
         f"Alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] seq_logic",
-        f'.model seq_logic d_cosim simulation="ivlng" sim_args=["{image}"]',
+        *logic_model(image),
         f"Aout [{' '.join(digital_out)}] [{' '.join(f'{port.lower()}_drv' for port in OUTPUTS)}] seq_out",
         "* about the slew of a small internal gate",
         ".model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p",
@@ -134,12 +159,18 @@ def write_subckt(netlist_text, image):
 # Logic image
 # ------------------------------------------------------------------------------
 def compile_image(final_verilog, image):
-    if shutil.which("iverilog") is None:
-        raise CosimError("Icarus Verilog (iverilog) is not installed")
     if not Path(final_verilog).exists():
         raise CosimError(f"{final_verilog} is missing")
     models = cdl.pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     sources = [models / "primitives.v", models / "sky130_fd_sc_hd.v", Path(final_verilog), WRAPPER]
+    compile_sources(sources, image)
+
+
+def compile_sources(sources, image):
+    """The image of TOP from the given Verilog, the wrapper among them."""
+    if shutil.which("iverilog") is None:
+        raise CosimError("Icarus Verilog (iverilog) is not installed")
+    sources = [Path(source) for source in sources]
     for source in sources:
         if not source.exists():
             raise CosimError(f"{source} is missing")

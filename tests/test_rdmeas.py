@@ -111,6 +111,40 @@ def test_fourier_gain_and_thd():
     assert np.real(inverted) < 0
 
 
+def pwm_record(carrier=409.1e3, f=4e3, stop=400e-6):
+    """A three-level PWM difference of 4 vin on 1 ns timepoints, ideal edges."""
+    time = np.arange(0, stop, 1e-9)
+    vin = 0.245 * np.sin(2 * np.pi * f * time)
+    duty = 4 * vin / 1.8
+    phase = (time * carrier) % 1.0
+    vout = 1.8 * (np.where(phase < np.abs(duty), 1.0, 0.0) * np.sign(duty))
+    return time, vin, vout, 1 / carrier
+
+
+def test_carrier_average_removes_pwm_leakage():
+    time, vin, vout, period = pwm_record()
+    plain = [abs(spectrum.gain(time, vin, vout, 4e3, t0)) for t0 in (100e-6, 102e-6)]
+    averaged = [abs(spectrum.gain(time, vin, vout, 4e3, t0, average=period))
+                for t0 in (100e-6, 102e-6)]
+    assert averaged[0] == pytest.approx(4.0, rel=2e-3)
+    assert averaged[0] == pytest.approx(averaged[1], rel=2e-4)
+    assert abs(plain[0] - plain[1]) > abs(averaged[0] - averaged[1])
+    inverted = spectrum.gain(time, vin, -vout, 4e3, 100e-6, average=period)
+    assert np.real(inverted) < 0
+
+
+def test_carrier_average_known_answer():
+    time = np.linspace(0, 20e-6, 20001)
+    ramp = 2.0 * time
+    grid = np.array([5e-6, 10e-6])
+    # mean of 2 t over the 2.5 us before each grid time
+    assert spectrum.carrier_average(time, ramp, 2.5e-6, grid) == pytest.approx(2 * (grid - 1.25e-6))
+    with pytest.raises(MeasurementError):
+        spectrum.carrier_average(time, ramp, 2.5e-6, np.array([1e-6, 5e-6]))
+    with pytest.raises(MeasurementError):
+        spectrum.carrier_average(time, ramp, 0.0, grid)
+
+
 def test_fourier_outside_record():
     time = np.linspace(0, 100e-6, 1001)
     with pytest.raises(MeasurementError):

@@ -421,7 +421,8 @@ def test_cosim_known_answer():
     assert "Xclk CLK VSS VSS VDD VDD clk_pin sky130_fd_sc_hd__clkbuf_8" in lines
     assert "Ain [en_pin test_pin clk_pin clkbad_pin] [en_d test_d clk_d clkbad_d] seq_in" in lines
     assert "Alogic [en_d test_d clk_d clkbad_d] [on_d ben_d rst_d mute_d sen_d] seq_logic" in lines
-    assert '.model seq_logic d_cosim simulation="ivlng" sim_args=["/run/seq.vvp"]' in lines
+    assert '.model seq_logic d_cosim sim_args=["/run/seq.vvp"]' in lines
+    assert '+ simulation="ivlng" delay=20n' in lines
     # output cells are driven by the bridge and keep their port
     assert "Xout_ben ben_drv VSS VSS VDD VDD BEN sky130_fd_sc_hd__buf_1" in lines
     # the logic cell between stays in Icarus; only the pin cells' masters follow

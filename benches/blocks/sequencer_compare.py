@@ -8,7 +8,8 @@ that the deck sampled once a carrier period with those of the RTL.
 
     python3 benches/blocks/sequencer_compare.py [RUN_FOLDER]
 
-RUN_FOLDER defaults to $SIGNOFF_DIR and must hold sequencer_samples.txt."""
+RUN_FOLDER defaults to $SIGNOFF_DIR and must hold sequencer_samples.txt and
+the deck's ngspice log, run.log."""
 import os
 import re
 import shutil
@@ -17,6 +18,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from rdmeas.runlog import check_log  # noqa: E402
+from rdmeas.waveform import MeasurementError  # noqa: E402
+
 DECK = ROOT / "benches" / "blocks" / "sequencer.sp"
 RTL = ROOT / "rtl" / "rd_sequencer.sv"
 SAMPLES = "sequencer_samples.txt"
@@ -260,6 +265,7 @@ def mute_release_periods(samples, first=1):
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
+        check_log(folder / "run.log")
         sample_file = folder / SAMPLES
         if not sample_file.exists():
             raise CompareError(f"{sample_file} is missing")
@@ -272,7 +278,7 @@ def main():
         rtl_samples = simulate_rtl(folder, stimulus, len(spice_samples))
         found = differences(spice_samples, rtl_samples)
         release = mute_release_periods(spice_samples)
-    except (CompareError, OSError, subprocess.TimeoutExpired) as error:
+    except (CompareError, MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         print(f"sequencer_compare: {error}", file=sys.stderr)
         return 1
 

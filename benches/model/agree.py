@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 from rdmeas import post  # noqa: E402
+from rdmeas.runlog import check_log  # noqa: E402
 from rdmeas.waveform import MeasurementError  # noqa: E402
 from rdmodel import blocks, model, parameters  # noqa: E402
 from rdmodel.figures import parse_figures, require  # noqa: E402
@@ -30,7 +31,7 @@ def whole_circuit_deck(header, netlist, bench="benches/tone4k.sp"):
             lines.extend(pins.splitlines())
         else:
             lines.append(line)
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
 
 
 def run_transistors(folder, header, netlist, vdd):
@@ -44,6 +45,7 @@ def run_transistors(folder, header, netlist, vdd):
     (folder / "tone4k.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise MeasurementError(f"ngspice failed on tone4k: see {folder / 'tone4k.log'}")
+    check_log(folder / "tone4k.log")
     return require(parse_figures("\n".join(post.tone(folder, vdd))), ["gain_db", "thd_pct"],
                    "tone4k on transistors")
 
