@@ -15,9 +15,9 @@ VRST  rst  0 0
 * rd_bias sinks 5 uA from IBOTA through its gated mirror
 IBOTA ibota 0 5u
 
-* Gate load of one rd_pwm_comparator input: lvt nfet 3/0.5 and pfet 5/0.5 pairs
-CLP intp 0 40f
-CLN intn 0 40f
+* Gate load of one rd_pwm_comparator input: lvt nfet 8/1 and pfet 14/1 pairs
+CLP intp 0 50f
+CLN intn 0 50f
 
 * ------------------------------------------------------------------------------
 * Sources behind 10 kohm and the averaged bridge

@@ -41,8 +41,8 @@ VAP   intp_s intp 0
 VAN   intn_s intn 0
 XDUT  inp inn fbp fbn intp intn vcms mute rst ibota on vdd 0 rd_integrator
 * comparator input gates, as in the loop
-CLP   intp 0 40f
-CLN   intn 0 40f
+CLP   intp 0 50f
+CLN   intn 0 50f
 .control
 set num_threads=1
 set wr_singlescale

@@ -110,15 +110,15 @@ TYPICAL = {
     "rrep": 101.1e3, "rfb": 402.6e3, "rrst": 4016.0, "cint": 12.58e-12, "ccm": 44.96e-12,
     "cout_int": 0.2e-12, "ota_gm": 76.05e-6, "ota_imax": 5.228e-6, "ota_gout": 0.527e-6,
     "ota_out_low": 0.127, "ota_out_high": 1.674, "cmfb_gm": 52.71e-6, "cmfb_tau": 82.9e-9,
-    "carrier_frequency": 395.1e3, "carrier_low_over_vdd": 0.3473,
+    "carrier_frequency": 401.0e3, "carrier_low_over_vdd": 0.3473,
     "carrier_high_over_vdd": 0.6528, "carrier_first_rise": 0.0, "carrier_watchdog": 4.5,
     "comparator_level_bottom": 0.65, "comparator_level_top": 1.15,
     "leg_ron_p": 2.233, "leg_ron_n": 1.407, "leg_delay_rise": 5.926e-9,
     "leg_delay_fall": 6.799e-9, "leg_dead_rise": 4.978e-9, "leg_dead_fall": 5.473e-9,
     "leg_diode": 0.603, "leg_cout": 0.5e-12, "load_resistance": 200.0, "load_inductance": 2e-3,
-    "comparator_rise_bottom": 18.99e-9, "comparator_fall_bottom": 17.69e-9,
-    "comparator_rise_middle": 19.08e-9, "comparator_fall_middle": 16.99e-9,
-    "comparator_rise_top": 19.45e-9, "comparator_fall_top": 16.68e-9,
+    "comparator_rise_bottom": 27.62e-9, "comparator_fall_bottom": 25.83e-9,
+    "comparator_rise_middle": 27.34e-9, "comparator_fall_middle": 25.41e-9,
+    "comparator_rise_top": 28.08e-9, "comparator_fall_top": 25.89e-9,
 }
 
 

@@ -31,7 +31,18 @@ Rhold      hold_r  hold   10k
 *------------------------------------------------------------------------------
 Xdut       TRI CLK CLKBAD VCM IBCAR ON VDD 0 rd_carrier
 
-Ctri       TRI     0      170f
+* TRI drives both PWM comparators, as at the top level. Their inputs sit at
+* VDD/2 as the integrator outputs do at idle, and they take IBCMP as IBCAR is
+* taken. They have their own supply, so the carrier's current stands alone.
+Vcmp_supply vdd_cmp 0     {vdd}
+Vint       int     0      {vdd / 2}
+Ibcmp1     IBCMP1  0      PWL(0 0 5u 0 5.1u 5u 65u 5u 65.1u 0 80u 0 80.1u 5u 90u 5u 90.1u 0)
+Ibcmp2     IBCMP2  0      PWL(0 0 5u 0 5.1u 5u 65u 5u 65.1u 0 80u 0 80.1u 5u 90u 5u 90.1u 0)
+Xcmpp      int TRI cmpp IBCMP1 ON vdd_cmp 0 rd_pwm_comparator
+Xcmpn      int TRI cmpn IBCMP2 ON vdd_cmp 0 rd_pwm_comparator
+Ccmpp      cmpp    0      20f
+Ccmpn      cmpn    0      20f
+
 Cclk       CLK     0      20f
 Cclkbad    CLKBAD  0      10f
 Cvcm       VCM     0      1p

@@ -15,9 +15,11 @@ from rdmodel import measure, model, parameters  # noqa: E402
 # Stated offsets, 3 sigma
 # ------------------------------------------------------------------------------
 # Comparator: sigma of the input offset at VDD/2, worst over the four corners
-# of `signoff sim model/mismatch.toml cmp_offset --corner tt,slow_hot,slow_cold,fast_cold
-# --samples 30 -j 2`. The two comparators take it with opposite signs.
-COMPARATOR_SIGMA = 8.63e-3
+# (slow_cold) of `signoff sim model/mismatch.toml cmp_offset --corner
+# tt,slow_hot,slow_cold,fast_cold --samples 30 -j 2 --out build/cmphelper/cmpoff_mc`
+# on the comparator sized for matching. The two comparators take it with
+# opposite signs.
+COMPARATOR_SIGMA = 3.40e-3
 # OTA: bridge offset sigma of offset_mc, 2.80 mV worst over corners, divided
 # by the noise gain of 5.
 OTA_SIGMA = 2.80e-3 / 5
