@@ -103,6 +103,17 @@ profile: build
 	cat build/profile/spec/profile/*/profile.md
 
 # ------------------------------------------------------------------------------
+# Settling before the whole-circuit windows, outside CI (doc/simulation_cost.rst)
+# ------------------------------------------------------------------------------
+# Each run is twice as long as its bench, at its row's worst corner.
+.PHONY: settling
+settling: build
+	signoff sim crossings/settling.toml settle_idle --corner slow_cold --out build/settling/idle & \
+	signoff sim crossings/settling.toml settle_fullscale --corner slow_hot --out build/settling/fullscale & \
+	signoff sim crossings/settling.toml settle_tone4k --corner tt --out build/settling/tone4k & \
+	wait
+
+# ------------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI (doc/crossings.rst)
 # ------------------------------------------------------------------------------
 .PHONY: crossings

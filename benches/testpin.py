@@ -1,21 +1,20 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# testpin.py: test-pin reading at a bridge offset of -25 mV and +25 mV
+# testpin.py: test-pin reading at one forced bridge offset
 # ==============================================================================
-"""Command bench of the testpin row. Runs benches/testpin.sp once for each sign
-of the forced offset, each in its own ngspice and run folder (the
-sequencer's Icarus run cannot be started twice in one ngspice), side by side,
-then measures both with rdmeas.post testpin.
+"""Command bench of the testpin row. Runs benches/testpin.sp once, with the
+bridge offset forced to about 25 mV in the direction that the corner's name
+picks, then measures it with rdmeas.post testpin.
 
     python3 benches/testpin.py     (in signoff, with $SIGNOFF_DIR, $SIGNOFF_HEADER,
-                                    $SIGNOFF_NETLIST and $SIGNOFF_VDD set)
+                                    $SIGNOFF_NETLIST, $SIGNOFF_VDD and
+                                    $SIGNOFF_CORNER set)
 """
 import os
 import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,22 +24,67 @@ from rdmeas.waveform import MeasurementError  # noqa: E402
 from rdmodel.blocks import with_includes  # noqa: E402
 
 DECK = ROOT / "benches" / "testpin.sp"
-FORCE = re.compile(r"^\.param force_a=\S+ force_b=\S+$", re.MULTILINE)
-# 62.5 nA from the INP summing node pulls the bridge to -25 mV, from INN to +25 mV
-CASES = {"neg": ("62.5n", "0"), "pos": ("0", "62.5n")}
-MINUTES = 90
+CASE_LINE = re.compile(r"^\.param force_sign=\S+ bridge_cm=\S+ bridge_offset=\S+$", re.MULTILINE)
+MINUTES = 60
+
+# Sign of the forced offset, mean of the bridge outputs (V) and size of the
+# forced offset (V) at each locked corner. Both signs are used over the
+# corners, so a sense path that reads one sign only fails somewhere. The deck
+# holds the sense filter at the values these give until BEN has risen, and the
+# run fails if its own mean or offset lies outside the limits below, since the
+# settling time was shown only for a filter started that close.
+CORNERS = {
+    "tt":        (1,  0.8564, 25.04e-3),
+    "slow_hot":  (-1, 0.7656, 28.92e-3),
+    "slow_cold": (1,  0.7732, 27.91e-3),
+    "fast_cold": (-1, 0.9530, 21.31e-3),
+}
+COMMON_MODE_LIMIT = 5e-3
+OFFSET_LIMIT = 0.5e-3
+CASES = {1: "pos", -1: "neg"}
+
 # ngspice goes on after these, so a run that printed one is a failed run
 BAD_LINE = re.compile(r"(^|\s)(Error|ERROR|error):|Message: Warning|can not be reused|"
-                      r"[Tt]imestep too small|singular matrix")
+                      r"[Tt]imestep too small|singular matrix|"
+                      r"Unable to open input file|mismatched XSPICE/co-simulator")
 
 
-def case_deck(template, header, netlist, force_a, force_b):
+def corner_case(corner):
+    """Sign of the forced offset and bridge mean at a corner; an unknown corner fails."""
+    if not corner:
+        raise MeasurementError("SIGNOFF_CORNER is not set, so the forced offset has no sign")
+    if corner not in CORNERS:
+        raise MeasurementError(f"corner '{corner}' has no forced-offset sign in "
+                               f"benches/testpin.py (known: {', '.join(CORNERS)})")
+    return CORNERS[corner]
+
+
+def case_deck(template, header, netlist, sign, common_mode, offset):
     """The deck of one case: header and netlist after the title, $ROOT spelled
-    out, and the forcing currents set."""
-    if len(FORCE.findall(template)) != 1:
-        raise MeasurementError("the testpin deck needs one '.param force_a=... force_b=...' line")
-    text = FORCE.sub(f".param force_a={force_a} force_b={force_b}", template)
+    out, and the sign, bridge mean and offset set."""
+    if len(CASE_LINE.findall(template)) != 1:
+        raise MeasurementError("the testpin deck needs one "
+                               "'.param force_sign=... bridge_cm=... bridge_offset=...' line")
+    text = CASE_LINE.sub(f".param force_sign={sign} bridge_cm={common_mode:.4f} "
+                         f"bridge_offset={offset * 1e3:.2f}m", template)
     return with_includes(text.replace("$ROOT", str(ROOT)), header, netlist)
+
+
+def check_start(lines, sign, common_mode, offset):
+    """Raise when the bridge mean or offset in the window is far from the values the hold used."""
+    figures = dict(line.split(" = ") for line in lines)
+    for name in ("common_mode_v", "offset_mv"):
+        if name not in figures:
+            raise MeasurementError(f"the measurement gave no {name}")
+    measured = float(figures["common_mode_v"])
+    if abs(measured - common_mode) > COMMON_MODE_LIMIT:
+        raise MeasurementError(f"the bridge mean is {measured:.4f} V against {common_mode:.4f} V "
+                               f"in benches/testpin.py, so the sense filter started off its value")
+    measured = float(figures["offset_mv"]) * 1e-3
+    if abs(measured - sign * offset) > OFFSET_LIMIT:
+        raise MeasurementError(f"the bridge offset is {measured * 1e3:.2f} mV against "
+                               f"{sign * offset * 1e3:.2f} mV in benches/testpin.py, so the sense "
+                               f"filter started off its value")
 
 
 def check_log(text, case):
@@ -50,42 +94,31 @@ def check_log(text, case):
             raise MeasurementError(f"ngspice on the {case} case: {line.strip()}")
 
 
-def run_cases(folder, header, netlist):
-    """Run every case side by side; each wave.dat ends up as wave_CASE.dat in folder."""
-    template = DECK.read_text()
-    running = {}
-    for case, (force_a, force_b) in CASES.items():
-        sub = folder / case
-        sub.mkdir(parents=True, exist_ok=True)
-        (sub / "run.sp").write_text(case_deck(template, header, netlist, force_a, force_b))
-        log = open(sub / "run.log", "w")
-        # the pin file includes the top level through $ROOT, which ngspice reads
-        # from the environment
-        running[case] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=sub, stdout=log,
-                                          stderr=subprocess.STDOUT,
-                                          env={**os.environ, "ROOT": str(ROOT)}), log)
-    deadline = time.monotonic() + MINUTES * 60
-    failed = []
-    for case, (process, log) in running.items():
+def run_case(folder, header, netlist, sign, common_mode, offset):
+    """Run the case; its wave.dat and run.log end up as wave_CASE.dat and run_case.log."""
+    case = CASES[sign]
+    sub = folder / case
+    sub.mkdir(parents=True, exist_ok=True)
+    (sub / "run.sp").write_text(case_deck(DECK.read_text(), header, netlist, sign, common_mode,
+                                               offset))
+
+    # the pin file includes the top level through $ROOT, which ngspice reads
+    # from the environment
+    with open(sub / "run.log", "w") as log:
         try:
-            code = process.wait(timeout=max(deadline - time.monotonic(), 1))
+            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=sub, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=MINUTES * 60,
+                                  env={**os.environ, "ROOT": str(ROOT)}).returncode
         except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            code = None
-        log.close()
-        if code is None:
-            failed.append(f"ngspice on the {case} case ran past {MINUTES} min")
-        elif code != 0:
-            failed.append(f"ngspice on the {case} case exited {code}, see {folder / case / 'run.log'}")
-    if failed:
-        raise MeasurementError("; ".join(failed))
-    for case in CASES:
-        check_log((folder / case / "run.log").read_text(errors="replace"), case)
-        wave = folder / case / "wave.dat"
-        if not wave.is_file():
-            raise MeasurementError(f"the {case} case wrote no wave.dat")
-        shutil.copyfile(wave, folder / f"wave_{case}.dat")
+            raise MeasurementError(f"ngspice on the {case} case ran past {MINUTES} min") from None
+    shutil.copyfile(sub / "run.log", folder / "run_case.log")
+    if code != 0:
+        raise MeasurementError(f"ngspice on the {case} case exited {code}, see {sub / 'run.log'}")
+    check_log((sub / "run.log").read_text(errors="replace"), case)
+    wave = sub / "wave.dat"
+    if not wave.is_file():
+        raise MeasurementError(f"the {case} case wrote no wave.dat")
+    shutil.copyfile(wave, folder / f"wave_{case}.dat")
 
 
 def main():
@@ -93,12 +126,15 @@ def main():
         for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not os.environ.get(name):
                 raise MeasurementError(f"{name} is not set")
+        sign, common_mode, offset = corner_case(os.environ.get("SIGNOFF_CORNER"))
         if shutil.which("ngspice") is None:
             raise MeasurementError("ngspice is not installed")
         folder = post.run_dir()
         vdd = post.supply_voltage()
-        run_cases(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        run_case(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], sign,
+                 common_mode, offset)
         lines = post.testpin(folder, vdd)
+        check_start(lines, sign, common_mode, offset)
     except (MeasurementError, OSError) as error:
         print(f"testpin: {error}", file=sys.stderr)
         return 1

@@ -48,6 +48,12 @@ With the clock held, CLKBAD rises after 4.1 to 7.4 periods (10.1 us to
 19.3 us), and with IBCAR removed it rises within 0.19 us. With ON low the
 block draws 0.02 uA to 0.03 uA.
 
+These figures were taken with TRI loaded by a fixed 170 fF. Both carrier
+testbenches now load it with two rd_pwm_comparator instances, and with the
+comparators sized for matching the carrier runs at 401.0 kHz at tt, 393.4 kHz
+at slow_hot, 389.6 kHz at slow_cold and 417.8 kHz at fast_cold
+(doc/comparator_offset.rst). The other columns were not rerun.
+
 3. rd_pwm_comparator
 --------------------
 
@@ -67,6 +73,11 @@ fast_cold   14.9            18.1            -3.2 / +5.3      16.2
 The rising and falling delays differ by up to 9 ns at the slow corners. The
 cause is a systematic input offset of about 1 mV that moves with the corner.
 It sits behind the integrator's gain and acts on both legs alike.
+
+The table belongs to the first comparator. The comparator sized for matching
+takes 26.5 uA at tt, with delays of 25.4 ns to 28.1 ns at tt and width errors
+of +4.3 / -4.6 ns at slow_hot and +4.0 / -4.5 ns at slow_cold
+(doc/comparator_offset.rst). fast_cold was not rerun.
 
 4. rd_bridge_leg
 ----------------

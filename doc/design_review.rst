@@ -11,7 +11,8 @@ Design review
 The plan was reviewed before design by reviewers who had only the
 specification, the plan and the locked limits, working concrete cases by hand.
 A second reading of the plan added case S1. A second round, before the layout,
-the model and the sequencer, added R11 to R15. Each finding below gives the
+the model and the sequencer, added R11 to R15, and a third round, before the
+proof's budget and the drawn driver stage, added R16 to R25. Each finding below gives the
 failing case, its severity, the fix and the run that covers it. A run marked
 "not built" does not exist yet and stands on the pending list.
 
@@ -128,11 +129,12 @@ The table lists every finding with its present cover.
      - testpin ran the symmetric circuit with the input muted, so a bridge
        offset near zero let a dead, reversed or wrong-gain sense path pass.
      - serious
-     - testpin forces the bridge offset to +25 mV and then -25 mV with a
-       62.5 nA bench current drawn from one summing node, and reports the
-       larger reading error.
-     - testpin; the picker of the larger error has unit tests with dead,
-       reversed and unequal cases.
+     - testpin forces the bridge offset to 25 mV with a 62.5 nA bench
+       current drawn from one summing node, positive at tt and slow_cold and
+       negative at slow_hot and fast_cold (R25), and fails unless the bridge
+       shows the forced offset with its sign.
+     - testpin; unit tests with dead, reversed and half-gain sense paths at
+       both signs.
    * - R11
      - Once rd_integrator has its layout key, every bench simulates its
        extraction, so a planted fault that edits only its schematic reaches
@@ -191,3 +193,86 @@ The table lists every finding with its present cover.
        figures at 4 kHz under a project goal on their ratio.
      - agree prints thd_model_pct, thd_transistor_pct and thd_ratio, which the
        project row model_thd_ratio holds between 0.5 and 2.
+   * - R16
+     - Merging tone4k into agree left one locked row without its bench, since
+       the lock names tone4k.gain_db and agree.delta_db, and saved 160 periods
+       in all of CI rather than 160 a corner.
+     - serious
+     - tone4k and agree stay two benches. agree's transistor run reads the
+       tone4k deck, so both take its step settings and run length.
+     - Both rows are printed by the clean-clone CI run named in the README.
+       The tone gain is now measured on one carrier period's average of both
+       signals, since the bare bridge difference leaked carrier into the
+       fundamental and moved 0.1 dB with the step settings
+       (doc/failures.rst, entry 26).
+   * - R17
+     - A budget of 400 periods a corner at 2.5 s was out of reach, since the
+       windows alone need about 450 periods a corner, and testpin and
+       fast_cold cost more a period.
+     - serious
+     - The budget is whole-circuit CPU summed over run folders, with the CPU
+       a period cut first. Settling is shown once outside CI by runs twice as
+       long at each row's worst corner.
+     - make profile (doc/simulation_cost.rst, sections 1 and 2), make settling
+       (section 5), and the CPU by bench of the CI run in section 6.
+   * - R18
+     - The dead-time fault patches rd_bridge_leg, which stops reaching any
+       simulation once the leg is drawn.
+     - serious
+     - rd_bridge_leg splits into rd_leg_control and rd_leg_driver, and the
+       fault moves into rd_leg_control.
+     - Not yet covered. The split belongs to the drawn driver stage, which is
+       not built; the pending list holds it.
+   * - R19
+     - A minimum dead-time row on a capacitance-only extraction catches
+       nothing that LVS misses.
+     - serious
+     - The drawn driver stage is judged on the path resistance through two
+       stages with wire resistance.
+     - Not yet covered. driver_path_resistance_drawn belongs to the drawn
+       driver stage, which is not built; the pending list holds it.
+   * - R20
+     - A comparator sized for 3 mV by area alone slows past the 90 ns
+       command, and with 8 times the current breaks the current row.
+     - serious
+     - The offset sigma was broken down by device, every signal device grew
+       (the spread was shared), and the branch current doubled.
+     - doc/comparator_offset.rst: breakdown 8.63 mV to 3.46 mV at tt, 30
+       samples a corner at 3.25 to 3.40 mV, the 90 ns command at slow_hot
+       and slow_cold, loop_ac 73.2 deg worst, idle at tt 136.8 uA, pop 9.6 to
+       13.1 mV.
+   * - R21
+     - The first driver stages sat in the VSS region though their NMOS source
+       and bulk are PVSS.
+     - minor
+     - Every driver stage goes into rd_leg_driver on PVDD and PVSS.
+     - Not yet covered. rd_leg_driver is not built; the pending list holds it.
+   * - R22
+     - The electromigration note used 5 mA rms.
+     - minor
+     - The layout note uses 6.7 mA average, 6.84 mA rms and 7 mA peak.
+     - Not yet covered. The layout note belongs to the drawn driver stage,
+       which is not built.
+   * - R23
+     - The fault budget of 10 to 15 min looked short.
+     - minor
+     - Faults keep a line of 10 min in the CI budget.
+     - The faults' CPU from the CI run, section 6 of doc/simulation_cost.rst.
+   * - R24
+     - The carrier benches loaded TRI with a fixed 170 fF and pop typed in
+       the old comparator sigma, so a larger comparator changed neither.
+     - minor
+     - The carrier benches load TRI with two rd_pwm_comparator instances,
+       and pop takes the new sigma in the same change.
+     - blk_carrier at tt 401.0 kHz against 395.1 kHz with 170 fF; pop at
+       four corners with a sigma of 3.40 mV (doc/comparator_offset.rst).
+   * - R25
+     - A testpin sign per corner cannot be set in the configuration, and the
+       step acceptance left out testpin and the model's block parameters.
+     - minor
+     - testpin takes its sign from the corner's name. The acceptance covers
+       testpin, and the block parameters, which no step setting reaches
+       because the settings sit in the whole-circuit decks alone.
+     - testpin at the four corners in CI; the acceptance table in section 4
+       of doc/simulation_cost.rst; tests of the sign table and of dead,
+       reversed and half-gain sense paths.

@@ -269,3 +269,100 @@ simulates the netlist (its cells file held no line of a marked schematic). The
 flow's transistor netlist is now committed as the sequencer's schematic by
 make sequencer-schematic, and signoff's rebuilt check compares it with the one
 the build writes; the same configuration then passed at tt and slow_cold.
+
+22. Dead sequencer in a checkout path with capitals
+---------------------------------------------------
+
+A copy of the project under /tmp/CapsTest/Ridgedrive ran the sequencer bench
+at tt with every logic output held low. ngspice printed
+"/tmp/capstest/ridgedrive/build/sequencer/rd_sequencer_cosim.vvp: Unable to
+open input file" and "mismatched XSPICE/co-simulator input counts: 4/0", then
+ran on. ngspice lowercases each line it reads, and on a d_cosim .model line it
+spares the quoted text only where the line holds exactly one quoted string.
+The line held two (simulation and sim_args). flow/cosim.py now writes sim_args
+alone on the .model line and simulation on a continuation line, and refuses
+an image path with a blank, quote, comma, equals sign, bracket or brace, which
+ngspice also breaks. The same bench then compared 165 periods with no
+mismatch, and idle at tt measured normally from the same copy. The posts of
+the whole-circuit decks, testpin, agree and the sequencer comparison now fail
+on those two messages.
+
+23. PWM comparator too slow with long mirrors at the first current
+------------------------------------------------------------------
+
+The first attempt to cut the comparator offset kept 1.25 uA a branch, doubled
+the input pairs' W and L and gave every mirror device L = 4. The breakdown
+testbench read 3.09 mV at tt, but the 90 ns command failed: at slow_hot the
+valley pulse came out 54 ns short of its 93 ns ideal and the rise delay was
+104 ns. The long mirror gates at a low gm put time constants of tens of ns on
+the diode nodes. A second attempt with L = 2 mirrors at the same current read
+4.17 mV and kept the pulse, but with 36 ns to 48 ns of delay and 9.5 ns of
+width error. Doubling the branch current to 2.5 uA, with L = 2 mirrors in
+stronger inversion and larger input pairs, gave 3.46 mV and 25 ns to 33 ns of
+delay (doc/comparator_offset.rst). The trials were hand runs of
+benches/blocks/pwm_comparator_breakdown.sp at tt and
+benches/blocks/pwm_comparator_edge.sp at slow_hot and slow_cold on trial copies
+of the cell, under the kit header that signoff writes (build/cmphelper/trials).
+
+24. Test-pin filter started at time zero
+----------------------------------------
+
+To run testpin with one forced case a corner and less settling, the sense
+filter was first started by an .ic at time zero at the values of the forced
+offset. At tt the reading was still 3.4 mV off the bridge offset 41 us after
+BEN, little better than a cold start. The bridge outputs sit at PVSS until
+BEN rises and drain the 30 pF filter nodes, and the buffer's enable, about
+19 us before BEN, kicks VTEST by about 0.3 V, which the 12 Mohm and 1.37 pF
+arm restores with a 16 us time constant. Holding the filter nodes and the
+VTEST arm capacitor through switches until BEN left 0.5 mV from the bridge's
+start-up edges, and values made from VDD/2 instead of the bridge's own mean
+(0.857 V at tt) left a common-mode error that relaxes with about 35 us. The
+deck now holds both filter nodes and the arm capacitor at the values of the
+corner's bridge mean and offset until about 7 us after BEN, and the bench
+fails when its run's mean or offset strays from its table. The trials were
+hand runs of the testpin deck to 110 us at tt (build/tphelper/ic).
+
+25. Logic ahead of the circuit at trtol 7
+-----------------------------------------
+
+The first whole-circuit runs with xtrtol at 7 (idle, fullscale and tone4k at
+tt) failed in signoff on "Error: time reversal in Icarus Shim VPI!", printed
+two to five times a run near BEN rising and MUTE falling, after "XSPICE time is
+behind vtime". d_cosim runs Icarus only on accepted steps. When an output came
+more than its 1 ns delay before the step's end, d_cosim cut the analog step
+back to it, and where ngspice then rejected the shortened step it went on
+from a time before the one Icarus had reached, which Icarus cannot undo. At
+trtol 1 the steps near those edges were small enough that this did not happen.
+flow/cosim.py now gives d_cosim a delay of 20 ns, above the 10 ns step limit,
+so an output is always scheduled directly and the step is never cut back. The
+same three benches then ran with no such line, and the sequencer's outputs
+come 19 ns later against the carrier edge that clocks them.
+
+26. Tone gain read through the carrier
+--------------------------------------
+
+The acceptance runs of the step settings read the tone4k gain at tt as
+11.985 dB at trtol 1 and 11.968, 11.952, 11.882 and 11.892 dB at xtrtol 7, 2,
+3 and 4, and the same run moved by up to 0.18 dB when its window started 2 us
+later. The gain was the fundamental of the bridge difference over one 4 kHz
+period, resampled on 4096 points. That grid of 61 ns aliases the PWM pulses,
+and even integrated on the simulator's own points the one-period window leaks
+the carrier at 102.3 times the tone into the fundamental by about 0.01 dB. The
+receiver current, which the 2 mH filters, gave 11.690 dB in all five runs
+within 0.0005 dB. rdmeas.spectrum.gain now averages both the input and the
+bridge difference over one carrier period before the Fourier sum, which nulls
+the carrier and its harmonics and leaves the ratio at 4 kHz exact. The five
+runs then read 11.9588 dB to 11.9593 dB, and shifting the window moved none
+of them by more than 0.0002 dB.
+
+27. Test-pin reading moved by the step settings
+-----------------------------------------------
+
+The one-case testpin deck with xtrtol at 7 stopped at tt, where the bridge
+mean read 0.8463 V against the 0.8564 V that its held filter is set from, and
+at the other corners its reading error moved by up to 0.4 mV from the runs at
+trtol 1 (0.518 mV against 0.120 mV at slow_hot). The bridge's common mode is
+not inside the loop, so it follows the edge timing that the step control
+sets, and the reading error of a few tenths of a mV moves with it. testpin
+keeps trtol at 1, which its budget allows, and the other whole-circuit decks
+keep xtrtol at 7, where every row figure stayed within its resolution.

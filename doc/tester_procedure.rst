@@ -114,11 +114,14 @@ settling error of 0.8 mV at VTEST (0.1 mV of bridge offset) then takes
 ln(1 V / 0.8 mV) plus ln(16.4 / (16.4 - 7.2)) time constants of the slower
 pole, or 7.7 of them.
 
-The 250 us also matches the verified reading. testpin reads the last 20
-carrier periods of a 300 us record with TEST high from the start, and its
-window begins 247.4 us to 252.5 us after EN over the locked corners (0169de0),
-about 210 us after the bridge is enabled. The test-pin error of
-section 4.3 holds for readings taken that late.
+The 250 us is the tester's own wait. The testbench testpin starts the sense
+filter at the value of its forced offset, holding the filter nodes through
+switches until shortly after the bridge is enabled, so that its 20-period
+window can begin 60 us after BEN rises. A tester has no such start and needs
+the full settling of the table. A run of the fast_cold case twice as long
+read the same error within 0.005 mV in its last window, 235 us after BEN
+(doc/simulation_cost.rst, section 5), so the test-pin error of section 4.3
+holds for readings taken that late.
 
 4.2 Readings
 ~~~~~~~~~~~~

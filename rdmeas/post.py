@@ -16,6 +16,11 @@ SETTLE_AFTER_MUTE = 50e-6       # 5 L/R of the receiver
 RLOAD = 200.0
 FULL_SCALE = 0.35
 
+# testpin
+TESTPIN_FORCED = 25e-3
+TESTPIN_SETTLE = 60e-6          # from BEN rising to the earliest window start
+TESTPIN_CASES = {"pos": 1, "neg": -1}
+
 
 def run_dir():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -94,7 +99,15 @@ def idle(folder, vdd):
     emit(lines, "cm_step_mv", common_mode_step(wave, vdd, t0, t1) * 1e3, "{:.3f}")
     emit(lines, "window_start_us", t0 * 1e6, "{:.2f}")
     emit(lines, "window_periods", count, "{:d}")
+    emit(lines, "run_tail_periods", tail_periods(time, edges, t1), "{:.2f}")
     return lines
+
+
+def tail_periods(time, edges, window_end):
+    """Carrier periods simulated after a window ends."""
+    if time[-1] < window_end:
+        raise MeasurementError("the run ends inside its window")
+    return float((time[-1] - window_end) / np.mean(np.diff(edges)))
 
 
 def common_mode_step(wave, vdd, t0, t1, before=20e-9, after=200e-9):
@@ -111,26 +124,37 @@ def common_mode_step(wave, vdd, t0, t1, before=20e-9, after=200e-9):
 
 
 def testpin(folder, vdd):
-    names = ["vdiff", "reading", "ben", "clk", "en"]
-    results = []
-    for case in ("pos", "neg"):
-        wave = read_wrdata(folder / f"wave_{case}.dat", names)
-        time = wave["time"]
-        t_en = enable_time(wave, vdd)
-        t_ben = window.first_crossing(time, wave["ben"], vdd / 2, rising=True, after=t_en)
-        edges = carrier_edges(wave, vdd)
-        t0, t1, count = window.period_window(edges, t_ben + 150e-6, last=20)
-        offset = window.mean_over(time, wave["vdiff"], t0, t1)
-        reading = window.mean_over(time, wave["reading"], t0, t1) / 8.0
-        results.append((case, offset, reading, t0, count))
+    """Reading of the one forced case of a corner, wave_pos.dat or wave_neg.dat."""
+    found = [case for case in TESTPIN_CASES if (folder / f"wave_{case}.dat").exists()]
+    if len(found) != 1:
+        raise MeasurementError(f"testpin needs exactly one of wave_pos.dat and wave_neg.dat "
+                               f"in {folder}, found {len(found)}")
+    sign = TESTPIN_CASES[found[0]]
+    wave = read_wrdata(folder / f"wave_{found[0]}.dat",
+                       ["vdiff", "common", "reading", "ben", "clk", "en"])
+    time = wave["time"]
+    t_en = enable_time(wave, vdd)
+    t_ben = window.first_crossing(time, wave["ben"], vdd / 2, rising=True, after=t_en)
+    edges = carrier_edges(wave, vdd)
+    t0, t1, count = window.period_window(edges, t_ben + TESTPIN_SETTLE, last=20)
+    offset = window.mean_over(time, wave["vdiff"], t0, t1)
+    reading = window.mean_over(time, wave["reading"], t0, t1) / 8.0
+
+    # A dead forcing source under a dead sense path would read no error at all,
+    # so the bridge must show the forced offset with its sign first.
+    if sign * offset < 0.5 * TESTPIN_FORCED:
+        raise MeasurementError(f"the bridge offset is {offset * 1e3:.3f} mV with "
+                               f"{sign * TESTPIN_FORCED * 1e3:+.0f} mV forced")
+
     lines = []
-    for case, offset, reading, t0, count in results:
-        emit(lines, f"offset_{case}_mv", offset * 1e3)
-        emit(lines, f"reading_{case}_mv", reading * 1e3)
-        emit(lines, f"window_{case}_start_us", t0 * 1e6, "{:.2f}")
-    errors = [reading - offset for _, offset, reading, _, _ in results]
-    emit(lines, "reading_error_mv", worst(errors) * 1e3)
-    emit(lines, "window_periods", results[0][4], "{:d}")
+    emit(lines, "force_sign", sign, "{:d}")
+    emit(lines, "offset_mv", offset * 1e3)
+    emit(lines, "reading_mv", reading * 1e3)
+    emit(lines, "reading_error_mv", (reading - offset) * 1e3)
+    emit(lines, "common_mode_v", window.mean_over(time, wave["common"], t0, t1))
+    emit(lines, "window_start_us", t0 * 1e6, "{:.2f}")
+    emit(lines, "window_after_ben_us", (t0 - t_ben) * 1e6, "{:.2f}")
+    emit(lines, "window_periods", count, "{:d}")
     return lines
 
 
@@ -145,7 +169,7 @@ def fullscale(folder, vdd):
     names = ["vdiff", "vin", "iload", "pdd", "mute", "clk", "en"]
     wave = read_wrdata(folder / "wave.dat", names)
     time = wave["time"]
-    _, _, _, t0, t1, count = settled_window(wave, vdd, 40)
+    _, _, edges, t0, t1, count = settled_window(wave, vdd, 40)
     lines = []
     vin = window.mean_over(time, wave["vin"], t0, t1)
     if abs(vin) < 0.5 * FULL_SCALE:
@@ -158,6 +182,7 @@ def fullscale(folder, vdd):
     emit(lines, "supply_mw", supply * 1e3)
     emit(lines, "window_start_us", t0 * 1e6, "{:.2f}")
     emit(lines, "window_periods", count, "{:d}")
+    emit(lines, "run_tail_periods", tail_periods(time, edges, t1), "{:.2f}")
     return lines
 
 
@@ -169,12 +194,18 @@ def tone(folder, vdd, frequency=4e3):
     t_mute = mute_release(wave, vdd, t_en)
     t0 = t_mute + SETTLE_AFTER_MUTE
     lines = []
-    g = spectrum.gain(time, wave["vin"], wave["vdiff"], frequency, t0)
+    edges = carrier_edges(wave, vdd)
+    inside = edges[(edges >= t0) & (edges <= t0 + 1 / frequency)]
+    if len(inside) < 3:
+        raise MeasurementError("the carrier does not run through the tone's period")
+    g = spectrum.gain(time, wave["vin"], wave["vdiff"], frequency, t0,
+                      average=float(np.mean(np.diff(inside))))
     emit(lines, "gain_db", 20 * np.log10(abs(g)))
     emit(lines, "thd_pct", 100 * spectrum.thd(time, wave["iload"], frequency, t0), "{:.4f}")
     emit(lines, "input_peak_v", abs(spectrum.fourier(time, wave["vin"], frequency, t0)))
     emit(lines, "window_start_us", t0 * 1e6, "{:.2f}")
     emit(lines, "window_periods", 1, "{:d}")
+    emit(lines, "run_tail_periods", tail_periods(time, edges, t0 + 1 / frequency), "{:.2f}")
     return lines
 
 
@@ -202,12 +233,18 @@ BENCHES = {"idle": idle, "testpin": testpin, "fullscale": fullscale, "tone4k": t
 
 
 def main(argv, benches=None, program="rdmeas.post"):
+    from .runlog import check_log
+
     benches = BENCHES if benches is None else benches
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m {program} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        lines = benches[argv[1]](run_dir(), supply_voltage())
+        folder = run_dir()
+        # testpin runs its own ngspice in a folder for each case and checks those logs
+        if argv[1] != "testpin":
+            check_log(folder / "run.log")
+        lines = benches[argv[1]](folder, supply_voltage())
     except MeasurementError as err:
         print(f"measurement failed: {err}", file=sys.stderr)
         return 1

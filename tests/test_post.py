@@ -107,31 +107,92 @@ def test_idle_without_carrier_fails(tmp_path):
         post.idle(tmp_path, VDD)
 
 
-def write_testpin(folder, case, offset, reading):
-    time = np.linspace(0, 300e-6, 30001)
-    clk = square(time, PERIOD, start=1e-6)
+BEN_AT = 38e-6
+
+
+def write_testpin(folder, case, offset, reading, stop=160e-6, early=None):
+    """One testpin record; early, if given, is the reading / 8 until 40 us after BEN."""
+    time = np.linspace(0, stop, int(round(stop / 10e-9)) + 1)
+    read = np.full_like(time, reading)
+    if early is not None:
+        read = np.where(time < BEN_AT + post.TESTPIN_SETTLE, early, reading)
     write_table(folder / f"wave_{case}.dat", {
-        "time": time, "vdiff": time * 0 + offset, "reading": time * 0 + 8 * reading,
-        "ben": step(time, 15e-6), "clk": clk, "en": step(time, 5e-6)})
+        "time": time, "vdiff": time * 0 + offset, "common": time * 0 + 0.86, "reading": 8 * read,
+        "ben": step(time, BEN_AT), "clk": square(time, PERIOD, start=1e-6),
+        "en": step(time, 5e-6)})
 
 
-@pytest.mark.parametrize("pos_reading,neg_reading,expected", [
-    (24e-3, -26e-3, -1.0),     # errors -1 mV and -1 mV
-    (27e-3, -24e-3, 2.0),      # +2 mV beats +1 mV
-    (24e-3, -28e-3, -3.0),     # -3 mV beats -1 mV
-    (0.0, 0.0, -25.0),         # dead sense path
-    (-25e-3, 25e-3, -50.0),    # reversed sense path
+def read_testpin(folder):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in post.testpin(folder, VDD))}
+
+
+@pytest.mark.parametrize("case,offset,reading,error", [
+    ("pos", 25e-3, 25.3e-3, 0.3),
+    ("pos", 25e-3, 24.6e-3, -0.4),
+    ("neg", -25e-3, -24.8e-3, 0.2),
+    ("neg", -25e-3, -25.5e-3, -0.5),
 ])
-def test_testpin_picks_worst_error(tmp_path, pos_reading, neg_reading, expected):
-    write_testpin(tmp_path, "pos", 25e-3, pos_reading)
-    write_testpin(tmp_path, "neg", -25e-3, neg_reading)
-    figures = dict(line.split(" = ") for line in post.testpin(tmp_path, VDD))
-    assert abs(float(figures["reading_error_mv"])) == pytest.approx(abs(expected), abs=1e-3)
-    assert float(figures["window_pos_start_us"]) >= 165.0
+def test_testpin_known_answer(tmp_path, case, offset, reading, error):
+    write_testpin(tmp_path, case, offset, reading)
+    figures = read_testpin(tmp_path)
+    assert figures["force_sign"] == (1 if case == "pos" else -1)
+    assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
+    assert figures["reading_mv"] == pytest.approx(reading * 1e3, abs=1e-4)
+    assert figures["reading_error_mv"] == pytest.approx(error, abs=1e-4)
+    assert figures["window_periods"] == 20
+    assert figures["window_after_ben_us"] >= post.TESTPIN_SETTLE * 1e6
+    assert figures["window_start_us"] + 20 * PERIOD * 1e6 <= 160.0
 
 
-def test_testpin_needs_both_runs(tmp_path):
+@pytest.mark.parametrize("case,offset", [("pos", 25e-3), ("neg", -25e-3)])
+@pytest.mark.parametrize("path,gain,error", [
+    ("dead", 0.0, -25.0),
+    ("reversed", -1.0, -50.0),
+    ("half gain", 0.5, -12.5),
+])
+def test_testpin_bad_sense_path_fails_row(tmp_path, case, offset, path, gain, error):
+    write_testpin(tmp_path, case, offset, gain * offset)
+    figures = read_testpin(tmp_path)
+    sign = 1 if case == "pos" else -1
+    assert figures["reading_error_mv"] == pytest.approx(sign * error, abs=1e-4)
+    assert abs(figures["reading_error_mv"]) > 5.0
+
+
+def test_testpin_window_skips_settling(tmp_path):
+    write_testpin(tmp_path, "pos", 25e-3, 25e-3, early=0.0)
+    assert read_testpin(tmp_path)["reading_error_mv"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_testpin_record_too_short_for_window(tmp_path):
+    write_testpin(tmp_path, "pos", 25e-3, 25e-3, stop=140e-6)
+    with pytest.raises(MeasurementError, match="whole periods"):
+        post.testpin(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("case,offset", [
+    ("pos", 0.0),          # forcing dead
+    ("pos", -25e-3),       # forced the other way
+    ("neg", 25e-3),
+    ("neg", -10e-3),       # well short of the forced offset
+])
+def test_testpin_offset_not_forced_fails(tmp_path, case, offset):
+    write_testpin(tmp_path, case, offset, offset)
+    with pytest.raises(MeasurementError, match="forced"):
+        post.testpin(tmp_path, VDD)
+
+
+def test_testpin_needs_one_record(tmp_path):
+    with pytest.raises(MeasurementError, match="exactly one"):
+        post.testpin(tmp_path, VDD)
     write_testpin(tmp_path, "pos", 25e-3, 25e-3)
+    write_testpin(tmp_path, "neg", -25e-3, -25e-3)
+    with pytest.raises(MeasurementError, match="exactly one"):
+        post.testpin(tmp_path, VDD)
+
+
+def test_testpin_garbled_record_fails(tmp_path):
+    (tmp_path / "wave_neg.dat").write_text("time vdiff reading ben clk en\n0 1 2 x 4 5\n")
     with pytest.raises(MeasurementError):
         post.testpin(tmp_path, VDD)
 

@@ -197,7 +197,10 @@ bench at one corner runs with `make bench BENCH=idle CORNER=slow_cold`. The
 crossings of the specification's ranges run with `make crossings`, outside CI.
 `make sequencer` runs the stock flow and writes the sequencer's standard-cell
 netlist for ngspice, and `make datasheet-plots` makes the datasheet's curves
-(doc/plots/model_curves.py writes the model's tables first).
+(doc/plots/model_curves.py writes the model's tables first). `make profile`
+measures the CPU of a whole-circuit carrier period at tt and fast_cold, and
+`make settling` runs the whole-circuit benches twice as long at their rows'
+worst corners (`doc/simulation_cost.rst`), both outside CI.
 
 The project needs ngspice, Magic, netgen and KLayout, Icarus Verilog and
 Verilator, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD,
@@ -223,9 +226,10 @@ stands in `signoff/pending`.
 | benches/events/ | power-up and bias-loss testbenches, run outside CI |
 | benches/model/ | the thd, pop and agree command benches |
 | benches/logic/ | the sequencer's reset test, self-checking bench around the model, and flow script |
-| crossings/ | the configuration of the range crossings, mismatch and event runs (`make crossings`), and their measurements |
+| crossings/ | the configuration of the range crossings, mismatch and event runs (`make crossings`), the settling runs (`make settling`), and their measurements |
+| profile/ | the CPU profile of a whole-circuit carrier period (`make profile`) |
 | rdmeas/ | measurements: windows, means, Fourier gain and THD, efficiency, phase margin |
 | sizing/ | gm/ID, on-resistance and inverter delay tables from the PDK's devices |
 | signoff/ | the sign-off configurations, the copies of the locked limits, the pending list |
 | tests/ | measurement tests, planted faults (tests/faults/) |
-| doc/ | datasheet, tester procedure, sequencer, distortion, design review, design failures, block testbench figures, crossings, the curves and their scripts |
+| doc/ | datasheet, tester procedure, sequencer, distortion, design review, design failures, block testbench figures, crossings, comparator offset, simulation cost, the curves and their scripts |
