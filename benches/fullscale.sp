@@ -2,6 +2,10 @@ ridgedrive fullscale: steady full-scale input, whole circuit
 .param sig_dc=0.35 sig_amp=0 sig_freq=1k en_at=5u test_on=0
 .include $ROOT/benches/common/pins.spice
 
+* The run ends within 5 carrier periods of the window, which ends earlier
+* on the faster carrier at 2.0 V.
+.csparam run_stop={218u - 35u*max(vdd - 1.8, 0)}
+
 * The sequencer's XSPICE bridges make ngspice cut trtol from 7 to 1 for the
 * whole circuit, which takes 2.9 times the timepoints a period. xtrtol keeps
 * the default that every block bench runs with.
@@ -12,7 +16,7 @@ set wr_vecnames
 option numdgt=7
 save v(outp) v(outn) v(sp) v(sn) i(vload) i(vdds) i(vpvdds) v(vdd) v(pvdd) v(en) v(xdut.mute) v(xdut.clk)
 set xtrtol=7
-tran 10n 218u
+tran 10n $&run_stop
 let vdiff = v(outp) - v(outn)
 let vin = v(sp) - v(sn)
 let iload = i(vload)

@@ -24,17 +24,27 @@ from rdmeas.waveform import MeasurementError, read_wrdata  # noqa: E402
 from rdmodel.blocks import with_includes  # noqa: E402
 
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\d+(?:\.\d+)?)u\s*$", re.MULTILINE)
+TRAN_PARAM = re.compile(r"^tran\s+\S+\s+\$&(\w+)\s*$", re.MULTILINE)
 MINUTES = 60
 RLOAD = post.RLOAD
 
 
 def longer_deck(text, factor=2):
-    """The deck with its transient run made factor times as long."""
+    """The deck with its transient run made factor times as long.
+
+    The stop is a number of us on the tran line, or a .csparam that the tran
+    line reads as $&NAME."""
     found = TRAN.findall(text)
-    if len(found) != 1:
-        raise MeasurementError("the deck needs one 'tran STEP STOPu' line")
-    step, stop = found[0]
-    return TRAN.sub(f"tran {step} {float(stop) * factor:g}u", text), float(stop) * 1e-6
+    named = TRAN_PARAM.findall(text)
+    if len(found) + len(named) != 1:
+        raise MeasurementError("the deck needs one 'tran STEP STOPu' or 'tran STEP $&NAME' line")
+    if found:
+        step, stop = found[0]
+        return TRAN.sub(f"tran {step} {float(stop) * factor:g}u", text)
+    param = re.compile(rf"^\.csparam\s+{named[0]}=\{{(.+)\}}\s*$", re.MULTILINE)
+    if len(param.findall(text)) != 1:
+        raise MeasurementError(f"the deck needs one '.csparam {named[0]}={{...}}' line")
+    return param.sub(lambda match: f".csparam {named[0]}={{{factor}*({match.group(1)})}}", text)
 
 
 # ------------------------------------------------------------------------------
@@ -111,7 +121,7 @@ def main(argv):
                 raise MeasurementError(f"{name} is not set")
         folder = Path(os.environ["SIGNOFF_DIR"])
         text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
-        text, _ = longer_deck(text)
+        text = longer_deck(text)
         (folder / "run_long.sp").write_text(with_includes(text, os.environ["SIGNOFF_HEADER"],
                                                           os.environ["SIGNOFF_NETLIST"]))
         with open(folder / "run_long.log", "w") as log:

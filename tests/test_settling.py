@@ -18,11 +18,22 @@ PERIOD = 2.5e-6
 
 
 def test_deck_made_twice_as_long():
-    text, stop = settling.longer_deck("t\n.control\ntran 10n 218u\n.endc\n")
-    assert "tran 10n 436u" in text and stop == pytest.approx(218e-6)
-    for bad in ("t\n", "t\ntran 10n 1u\ntran 10n 2u\n", "t\ntran 10n 1m\n"):
+    text = settling.longer_deck("t\n.control\ntran 10n 218u\n.endc\n")
+    assert "tran 10n 436u" in text
+    named = settling.longer_deck("t\n.csparam stop={218u - 35u*max(vdd - 1.8, 0)}\n"
+                                 ".control\ntran 10n $&stop\n.endc\n")
+    assert ".csparam stop={2*(218u - 35u*max(vdd - 1.8, 0))}" in named
+    assert "tran 10n $&stop" in named
+    for bad in ("t\n", "t\ntran 10n 1u\ntran 10n 2u\n", "t\ntran 10n 1m\n",
+                "t\ntran 10n $&stop\n", "t\ntran 10n $&stop\ntran 10n 1u\n"):
         with pytest.raises(MeasurementError):
             settling.longer_deck(bad)
+
+
+def test_project_decks_made_longer():
+    for bench in ("idle", "fullscale", "tone4k"):
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+        assert settling.longer_deck(text) != text
 
 
 def idle_wave(step_at, before, after):
