@@ -108,7 +108,7 @@ Receiver                       200 ohm + 2 mH  200 ohm + 2 mH
 The limits are the specification's. The figures are the least and the
 greatest over the four corners below (and over 30 fixed-seed mismatch samples
 where a sigma is given), with the tt figure where the results give it. They
-come from the clean-clone CI run of commit 0169de0 (ridgedrive, section 4,
+come from the clean-clone CI run named in the README (ridgedrive, section 4,
 Results). "Extracted" means the capacitance extraction of the drawn
 rd_integrator with every other block on its schematic, and "schematic" means
 every block on its schematic.
@@ -127,25 +127,25 @@ The characteristics are given below.
 ======================================= ================= ========= ============ ========= ========= ==============================
 Parameter                               Limit             Min       Typical      Max       Netlist   Bench
 ======================================= ================= ========= ============ ========= ========= ==============================
-Bridge offset, inputs shorted, mean     within 25 mV      -0.001 mV 0.003 mV     0.003 mV  extracted idle
+Bridge offset, inputs shorted, mean     within 25 mV      -0.082 mV -0.082 mV    0.030 mV  extracted idle
 Bridge offset, sigma                    8.333 mV max      2.71 mV   2.755 mV     2.80 mV   extracted offset_mc, 30 samples
-Bridge offset, abs(mean) + 3 sigma      25 mV max         8.13 mV   8.27 mV      8.39 mV   extracted idle, offset_mc
-Test-pin reading / 8 less offset, mean  within 5 mV       0.015 mV  0.130 mV     0.254 mV  extracted testpin
+Bridge offset, abs(mean) + 3 sigma      25 mV max         8.13 mV   8.35 mV      8.39 mV   extracted idle, offset_mc
+Test-pin reading / 8 less offset, mean  within 5 mV       0.029 mV  0.106 mV     0.214 mV  extracted testpin
 Test-pin reading / 8 less offset, sigma 1.667 mV max      0.60 mV   0.62 mV      0.64 mV   schematic testpin_mc, 30 samples
-Test-pin error, abs(mean) + 3 sigma     5 mV max                                 2.18 mV   both      testpin, testpin_mc
+Test-pin error, abs(mean) + 3 sigma     5 mV max                                 2.14 mV   both      testpin, testpin_mc
 THD, 1 kHz, 70% of full scale           1% max            0.038%    0.059%       0.066%    model     thd
 THD, 1 kHz, 70% of full scale, stretch  0.1% max          0.038%    0.059%       0.066%    model     thd
-Enable pop across the receiver, stretch 20 mV max         21.6 mV   25.7 mV      29.6 mV   model     pop (unmet)
-Efficiency, full scale, slow_hot        80% min                     95.25%                 extracted fullscale
-Quiescent supply current, tt            250 uA max                  117.9 uA               extracted idle
-Loop phase margin                       45 deg min        73.6 deg  76.0 deg     78.2 deg  extracted loop_ac
-Gain, steady input                      3.8 to 4.2 V/V    3.900     3.967        4.013     extracted fullscale
-Gain at 4 kHz, 70% of full scale, tt    11.79 to 12.29 dB           11.985 dB              extracted tone4k
-Model gain less transistor gain, 4 kHz  within 0.3 dB     -0.059 dB -0.023 dB    +0.050 dB model     agree
+Enable pop across the receiver, stretch 20 mV max         9.57 mV   11.66 mV     13.14 mV  model     pop
+Efficiency, full scale, slow_hot        80% min                     95.00%                 extracted fullscale
+Quiescent supply current, tt            250 uA max                  136.8 uA               extracted idle
+Loop phase margin                       45 deg min        73.2 deg  75.7 deg     78.0 deg  extracted loop_ac
+Gain, steady input                      3.8 to 4.2 V/V    3.900     3.966        4.012     extracted fullscale
+Gain at 4 kHz, 70% of full scale, tt    11.79 to 12.29 dB           11.959 dB              extracted tone4k
+Model gain less transistor gain, 4 kHz  within 0.3 dB     -0.018 dB -0.006 dB    -0.002 dB model     agree
 CMFB phase margin                       45 deg min        69.1 deg  70.8 deg     73.5 deg  extracted cmfb_ac
 CMFB phase margin, drawn block alone    45 deg min        69.1 deg               73.5 deg  extracted core_cmfb_ac
 Sense buffer phase margin               45 deg min        101.7 deg 106.7 deg    113.7 deg schematic sense_ac
-Start-up, EN to a settled receiver      200 us max        52.4 us   55.2 us      57.3 us   extracted idle
+Start-up, EN to a settled receiver      200 us max        51.1 us   56.1 us      58.4 us   extracted idle
 Sequencer bench failures of 87 checks   0                           0                      RTL       seq_bench
 Sequencer outputs unknown after reset   0                           0                      RTL       seq_reset
 Sequencer routing violations            0                           0                      flow      seq_flow
@@ -157,7 +157,7 @@ The offset sigma of 30 samples is known to about 13%. The efficiency and
 quiescent rows are judged at one corner each, slow_hot and tt, and the typical
 column holds that figure. The bridge offset row is judged on the worst mean
 and the worst sigma together, which fall at different corners and give
-8.39 mV.
+8.47 mV.
 
 The transistor figures above were simulated with the sequencer in every
 whole-circuit bench: its pin cells on the kit's transistors and the flow's
@@ -166,9 +166,10 @@ row includes the sequencer's wait of section 6. The model rows come from the
 same run; each bench takes the model's parameters from block benches of the
 transistors at its corner, and agree simulates the whole circuit on the
 extracted integrator at the same corner. The pop figures use 3-sigma
-comparator offsets of opposite sign (25.9 mV) and an OTA offset of 1.68 mV
-from recorded mismatch runs; at zero offsets the pop is 0 mV. The enable pop
-misses its stretch limit (failures document, entry 15). The sequencer bench,
+comparator offsets of opposite sign (10.2 mV) and an OTA offset of 1.68 mV
+from recorded mismatch runs; at zero offsets the pop is 0 mV. The comparators
+were sized for matching (comparator offset document), and the pop now meets
+its stretch limit at every corner. The sequencer bench,
 reset and flow rows come from the same run.
 
 6. Sequencing

@@ -129,8 +129,10 @@ The changes below were chosen from these counts.
   19 ns later against the carrier edge that clocks them, far below any
   window or delay that a row reads.
 - Every run ends within 5 carrier periods of its last window: idle and
-  fullscale at 218 us (from 250 us), tone4k and agree at 362 us (from 400 us).
-  Each prints run_tail_periods.
+  fullscale at 218 us (from 250 us), less 35 us a volt above 1.8 V because
+  the window ends earlier on the faster carrier at 2.0 V, and tone4k and
+  agree at 362 us (from 400 us). idle, fullscale and tone4k print
+  run_tail_periods.
 - testpin runs one forced case a corner, its sign taken from the corner's
   name, with the sense filter held at the forced value until shortly after
   BEN rises, and its window 60 us after BEN in place of 150 us. Its run is
@@ -227,3 +229,46 @@ testpin             fast_cold  reading error (mV)      0.2140      0.2188      0
 Each change lies within the row's resolution. THD over one 4 kHz period has
 no transistor row of its own; agree's ratio of the model's THD to it, held
 between 0.5 and 2, is not moved by a change of this size.
+
+6. Cost in CI
+-------------
+
+``.ci/run`` ran on a clean clone of f66425a with an empty HOME and CI=true,
+alone on the 8 cores, under /usr/bin/time. It passed its 263 tests and ended
+SIGNOFF PASS for both configurations. Its figures against the budgets are
+given in the table below.
+
+=========================================== ============ ==========
+Figure                                      CI run       Budget
+=========================================== ============ ==========
+CPU of .ci/run (user and system)            119.6 min    175 min
+Wall time on 8 cores                        20.9 min     30 min
+Whole-circuit CPU, summed over run folders  89.7 min     120 min
+Longest run folder                          9.5 min      25 min
+=========================================== ============ ==========
+
+The whole-circuit CPU is the sum of the ngspice_cpu_seconds lines that each
+whole-circuit deck prints from benches/common/cpu_seconds.sh, since ngspice's
+``rusage`` reports wall time only. The whole-circuit benches simulated about
+1670 periods of 2.5 us (idle and fullscale 87 a corner, 84 at 2.0 V, testpin
+64, agree 145, and tone4k 145 at tt alone) against 2560 before. The costliest
+benches, summed over their corners, are given below.
+
+=========== ========== ================================= ==============
+Bench       CPU (min)  Runs                              Longest run
+=========== ========== ================================= ==============
+testpin     30.3       four corners, trtol 1             9.5 (fast_cold)
+agree       25.6       four transistor runs, and model   8.0 (fast_cold)
+fullscale   15.4       four corners                      4.8 (fast_cold)
+idle        12.4       four corners                      3.7 (fast_cold)
+tone4k      6.0        tt                                6.0
+=========== ========== ================================= ==============
+
+agree's figure holds its transistor runs only. Everything else in CI (the
+tests, the build, the stock flow, the extraction, the model, DC mismatch and
+AC benches, and the faults) took the remaining 29.9 min of CPU. The faults
+check took 120 s of wall time for ridgedrive's three faults and 10 s for the
+layout fault. testpin, summed over its corners, exceeds 25 min, but no single
+run of it takes more than 9.5 min, which is what sets the tail of the run on
+any number of cores. A rehearsal on two cores was not run. At 119.6 min of
+CPU it would need about 60 min of wall time at full use of both cores.

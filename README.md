@@ -94,13 +94,14 @@ layout, made by `make layout-png`, is `doc/rd_integrator_layout.png`.
 
 Every figure below comes from one run of `.ci/run` (`make check`, then
 `signoff run` on both configurations side by side) on a clean clone of commit
-0169de0 with an empty HOME, in 64 minutes on 8 cores (one whole-circuit idle
-run for the datasheet ran beside it for its first 30 minutes). The tests
-passed (185), and the run ended SIGNOFF PASS for `signoff/rd_integrator.toml`
-and SIGNOFF PASS for `signoff/ridgedrive.toml`. The slowest run folders of
-that run were testpin at fast_cold (40 min), testpin at tt (36 min), testpin
-at slow_hot (34 min), testpin at slow_cold (34 min) and idle at fast_cold
-(27 min).
+CIRUN with an empty HOME and CI=true, alone on 8 cores. It took CIWALL
+minutes of wall time and CICPU minutes of CPU (user and system, by
+/usr/bin/time). The tests passed (264), and the run ended SIGNOFF PASS for
+`signoff/rd_integrator.toml` and SIGNOFF PASS for `signoff/ridgedrive.toml`.
+The whole-circuit runs took 89.7 minutes of CPU, summed over their run
+folders, and the longest run folder was testpin at fast_cold (9.5 minutes).
+The cost of the proof, its profile and its savings are in
+`doc/simulation_cost.rst`.
 
 The netlist column says what was simulated. "Extracted" rows ran the whole
 circuit, or the row bench, on the capacitance extraction of the drawn
@@ -116,25 +117,25 @@ The table gives the worst figure of each row over the four locked corners
 
 | Row | Limit | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| bridge_offset_mean | within 25 mV | 0.0031 mV (-0.0005 to 0.0031) | tt | idle | extracted |
+| bridge_offset_mean | within 25 mV | -0.082 mV (-0.082 to 0.030) | tt | idle | extracted |
 | bridge_offset_sigma | 8.333 mV max | 2.80 mV (30 samples, 2.71 to 2.80) | slow_hot | offset_mc | extracted |
-| bridge offset, mean + 3 sigma | 25 mV max | 8.39 mV | goal | idle, offset_mc | extracted |
-| test_pin_error_mean | within 5 mV | 0.254 mV (0.015 to 0.254) | fast_cold | testpin | extracted |
+| bridge offset, mean + 3 sigma | 25 mV max | 8.47 mV | goal | idle, offset_mc | extracted |
+| test_pin_error_mean | within 5 mV | 0.214 mV (0.029 to 0.214) | fast_cold | testpin | extracted |
 | test_pin_error_sigma | 1.667 mV max | 0.64 mV (30 samples, 0.60 to 0.64) | fast_cold | testpin_mc | schematic |
-| test pin, mean + 3 sigma | 5 mV max | 2.18 mV | goal | testpin, testpin_mc | extracted, schematic |
+| test pin, mean + 3 sigma | 5 mV max | 2.14 mV | goal | testpin, testpin_mc | extracted, schematic |
 | thd | 1% max | 0.066% (0.038 to 0.066) | fast_cold | thd | model |
 | thd_stretch | 0.1% max | 0.066% | fast_cold | thd | model |
-| enable_pop (stretch) | 20 mV max | 29.6 mV, unmet (21.6 to 29.6; 0 mV at zero offsets) | slow_hot | pop | model |
-| efficiency | 80% min | 95.25% | slow_hot | fullscale | extracted |
-| quiescent_current | 250 uA max | 117.9 uA | tt | idle | extracted |
-| loop_phase_margin | 45 deg min | 73.6 deg (73.6 to 78.2) | fast_cold | loop_ac | extracted |
-| model_agreement | within 0.3 dB | -0.059 dB (-0.059 to 0.050) | slow_cold | agree | model and extracted |
-| model_thd_ratio (project row) | 0.5 to 2 | 1.009 (1.009 to 1.060) | slow_cold | agree | model and extracted |
-| main_gain_typical | 11.79 dB to 12.29 dB | 11.985 dB | tt | tone4k | extracted |
-| main_gain | 3.8 to 4.2 | 3.900 (3.900 to 4.013) | fast_cold | fullscale | extracted |
+| enable_pop (stretch) | 20 mV max | 13.1 mV (9.6 to 13.1; 0 mV at zero offsets) | slow_hot | pop | model |
+| efficiency | 80% min | 95.00% | slow_hot | fullscale | extracted |
+| quiescent_current | 250 uA max | 136.8 uA | tt | idle | extracted |
+| loop_phase_margin | 45 deg min | 73.2 deg (73.2 to 78.0) | fast_cold | loop_ac | extracted |
+| model_agreement | within 0.3 dB | -0.018 dB (-0.018 to -0.002) | slow_cold | agree | model and extracted |
+| model_thd_ratio (project row) | 0.5 to 2 | 0.813 (0.813 to 0.962) | fast_cold | agree | model and extracted |
+| main_gain_typical | 11.79 dB to 12.29 dB | 11.959 dB | tt | tone4k | extracted |
+| main_gain | 3.8 to 4.2 | 3.900 (3.900 to 4.012) | fast_cold | fullscale | extracted |
 | cmfb_phase_margin | 45 deg min | 69.1 deg (69.1 to 73.5) | fast_cold | cmfb_ac | extracted |
 | sense_phase_margin | 45 deg min | 101.7 deg (101.7 to 113.7) | fast_cold | sense_ac | schematic |
-| startup | 200 us max | 57.3 us (52.4 to 57.3) | slow_cold | idle | extracted |
+| startup | 200 us max | 58.4 us (51.1 to 58.4) | slow_cold | idle | extracted |
 | logic_bench_failures, logic_bench_checks | 0 failures, 1 check min | 0 of 87 | no corners | seq_bench | RTL and model |
 | logic_reset | 0 max | 0 unknown outputs | no corners | seq_reset | RTL |
 | logic_route | 0 max | 0 | flow | seq_flow | flow |
@@ -143,10 +144,39 @@ The table gives the worst figure of each row over the four locked corners
 | cmfb_phase_margin_drawn | 45 deg min | 69.1 deg (69.1 to 73.5) | fast_cold | core_cmfb_ac | extracted |
 
 agree printed the model's and the transistors' THD at 4 kHz and 70% of full
-scale as 0.227% and 0.221% at tt, 0.218% and 0.205% at slow_hot, 0.230% and
-0.228% at slow_cold, and 0.225% and 0.219% at fast_cold. tone4k read 0.221%
-at tt. The start-up row now includes the sequencer's wait: at tt BEN rose
-33.2 us after EN and MUTE fell 52.7 us after it (datasheet, section 6).
+scale as 0.223% and 0.241% at tt, 0.212% and 0.221% at slow_hot, 0.229% and
+0.238% at slow_cold, and 0.220% and 0.271% at fast_cold. At tt BEN rose
+33.2 us after EN and MUTE fell 52.7 us after it on commit 0169de0 (datasheet,
+section 6).
+
+The table below compares each row's figure at tt and at its worst corner
+with the clean-clone run of 0169de0 before this change. Between the two runs
+the PWM comparators were sized for matching (`doc/comparator_offset.rst`),
+the whole-circuit decks other than testpin moved to trtol 7 with shorter
+runs, testpin moved to one forced case a corner with its filter held until
+BEN, and the tone gain came to be read on the carrier period's average of
+both signals (11.985 dB of the earlier tt record reads 11.959 dB that way).
+
+| Row | Before, tt | After, tt | Before, worst | After, worst |
+|---|---|---|---|---|
+| bridge_offset_mean | 0.003 mV | -0.082 mV | 0.003 mV (tt) | -0.082 mV (tt) |
+| bridge_offset_sigma | 2.755 mV | 2.755 mV | 2.80 mV (slow_hot) | 2.80 mV (slow_hot) |
+| test_pin_error_mean | 0.130 mV | 0.106 mV | 0.254 mV (fast_cold) | 0.214 mV (fast_cold) |
+| test_pin_error_sigma | 0.62 mV | 0.62 mV | 0.64 mV (fast_cold) | 0.64 mV (fast_cold) |
+| thd | 0.059% | 0.059% | 0.066% (fast_cold) | 0.066% (fast_cold) |
+| enable_pop | 25.7 mV | 11.7 mV | 29.6 mV (slow_hot) | 13.1 mV (slow_hot) |
+| efficiency | | | 95.25% (slow_hot) | 95.00% (slow_hot) |
+| quiescent_current | 117.9 uA | 136.8 uA | 117.9 uA (tt) | 136.8 uA (tt) |
+| loop_phase_margin | 76.0 deg | 75.7 deg | 73.6 deg (fast_cold) | 73.2 deg (fast_cold) |
+| model_agreement | -0.023 dB | -0.006 dB | -0.059 dB (slow_cold) | -0.018 dB (slow_cold) |
+| model_thd_ratio | 1.03 | 0.925 | 1.009 (slow_cold) | 0.813 (fast_cold) |
+| main_gain_typical | 11.985 dB | 11.959 dB | 11.985 dB (tt) | 11.959 dB (tt) |
+| main_gain | 3.967 | 3.966 | 3.900 (fast_cold) | 3.900 (fast_cold) |
+| cmfb_phase_margin | 70.8 deg | 70.8 deg | 69.1 deg (fast_cold) | 69.1 deg (fast_cold) |
+| sense_phase_margin | 106.7 deg | 106.7 deg | 101.7 deg (fast_cold) | 101.7 deg (fast_cold) |
+| startup | 55.2 us | 56.1 us | 57.3 us (slow_cold) | 58.4 us (slow_cold) |
+| sequencer_mismatches | 0 | 0 | 0 | 0 |
+| cmfb_phase_margin_drawn | 70.8 deg | 70.8 deg | 69.1 deg (fast_cold) | 69.1 deg (fast_cold) |
 
 The bridge offset row is the defining figure. Its mean plus three sigma at
 each corner, on the extracted integrator, is given below with its margin to
@@ -154,10 +184,10 @@ the 25 mV row.
 
 | Corner | Mean (mV) | Sigma (mV) | Mean + 3 sigma (mV) | Margin (mV) |
 |---|---|---|---|---|
-| tt | 0.0031 | 2.755 | 8.27 | 16.7 |
-| slow_hot | -0.0005 | 2.796 | 8.39 | 16.6 |
-| slow_cold | -0.0001 | 2.778 | 8.33 | 16.7 |
-| fast_cold | 0.0027 | 2.709 | 8.13 | 16.9 |
+| tt | -0.0824 | 2.755 | 8.35 | 16.7 |
+| slow_hot | -0.0001 | 2.796 | 8.39 | 16.6 |
+| slow_cold | 0.0295 | 2.777 | 8.36 | 16.6 |
+| fast_cold | 0.0002 | 2.709 | 8.13 | 16.9 |
 
 The drawn block passes Magic's DRC and the kit's KLayout deck with no error
 and matches its schematic in netgen in the same run. All four planted faults
@@ -169,22 +199,26 @@ fails logic_reset.
 
 The pending list holds the flow's transistor netlist of the sequencer in the
 whole-circuit benches (they run its gate-level netlist in Icarus between its
-pin cells on transistors), the CPU time a carrier period (about 7.2 s at tt,
-and CI took 64 minutes against its 30-minute aim), and the enable pop stretch
-row. The integrator output common mode still moves 11.0 mV to 17.5 mV at an
-in-phase bridge edge against the plan's 5 mV target (cm_step_mv of idle); the
-model shows that removing the step would raise THD at 4 kHz from 0.22% to
-0.33% (distortion document), so that target is no longer pursued.
+pin cells on transistors). The integrator output common mode still moves
+11.3 mV to 17.6 mV at an in-phase bridge edge against the plan's 5 mV target
+(cm_step_mv of idle); the model shows that removing the step would raise THD
+at 4 kHz from 0.22% to 0.33% (distortion document), so that target is no
+longer pursued. The drawn driver stage (the split of rd_bridge_leg and the
+layout of rd_leg_driver) is not built yet, and its locked limits are copied
+but included by no configuration.
 
 The crossings of the specification's ranges, the whole-circuit mismatch runs
 and the power-up and bias-loss records are in `doc/crossings.rst`, with
-their commands.
+their commands. They ran on the first comparator and at trtol 1, and were not
+rerun after this change.
 
 ## 5. Set-up and use
 
 Two commands do all the set-up on a fresh machine with the PDK and the tools
-below. The first runs the whole amplifier at typical (idle, tone4k and fullscale)
-and prints their figures. The second passes the tests.
+below. The first runs the whole amplifier at typical (idle, tone4k and fullscale,
+side by side) and prints their figures. It took 6.7 minutes of wall time on a
+fresh clone of f66425a with 8 cores, build included. The second passes the
+tests.
 
 ```
 make typical
