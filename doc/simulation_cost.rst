@@ -233,18 +233,21 @@ between 0.5 and 2, is not moved by a change of this size.
 6. Cost in CI
 -------------
 
-``.ci/run`` ran on a clean clone of f66425a with an empty HOME and CI=true,
-alone on the 8 cores, under /usr/bin/time. It passed its 263 tests and ended
+``.ci/run`` ran on a clean clone of fbd198e with an empty HOME and CI=true,
+alone on the 8 cores, under /usr/bin/time. It passed its 264 tests and ended
 SIGNOFF PASS for both configurations. Its figures against the budgets are
-given in the table below.
+given in the table below. A clean-clone run of f66425a before it, whose idle
+and fullscale decks ran 7 us longer at 2.0 V, gave the same row figures in
+20.9 min and 119.6 min of CPU, so the CPU seconds vary by about 7% from run
+to run.
 
 =========================================== ============ ==========
 Figure                                      CI run       Budget
 =========================================== ============ ==========
-CPU of .ci/run (user and system)            119.6 min    175 min
-Wall time on 8 cores                        20.9 min     30 min
-Whole-circuit CPU, summed over run folders  89.7 min     120 min
-Longest run folder                          9.5 min      25 min
+CPU of .ci/run (user and system)            128.5 min    175 min
+Wall time on 8 cores                        23.3 min     30 min
+Whole-circuit CPU, summed over run folders  96.9 min     120 min
+Longest whole-circuit run                   10.2 min     25 min
 =========================================== ============ ==========
 
 The whole-circuit CPU is the sum of the ngspice_cpu_seconds lines that each
@@ -254,21 +257,22 @@ whole-circuit deck prints from benches/common/cpu_seconds.sh, since ngspice's
 64, agree 145, and tone4k 145 at tt alone) against 2560 before. The costliest
 benches, summed over their corners, are given below.
 
-=========== ========== ================================= ==============
+=========== ========== ================================= ===============
 Bench       CPU (min)  Runs                              Longest run
-=========== ========== ================================= ==============
-testpin     30.3       four corners, trtol 1             9.5 (fast_cold)
-agree       25.6       four transistor runs, and model   8.0 (fast_cold)
-fullscale   15.4       four corners                      4.8 (fast_cold)
-idle        12.4       four corners                      3.7 (fast_cold)
-tone4k      6.0        tt                                6.0
-=========== ========== ================================= ==============
+=========== ========== ================================= ===============
+testpin     31.5       four corners, trtol 1             9.4 (fast_cold)
+agree       28.3       four transistor runs, and model   10.2 (fast_cold)
+fullscale   16.5       four corners                      5.5 (fast_cold)
+idle        13.8       four corners                      3.8 (fast_cold)
+tone4k      6.8        tt                                6.8
+=========== ========== ================================= ===============
 
 agree's figure holds its transistor runs only. Everything else in CI (the
-tests, the build, the stock flow, the extraction, the model, DC mismatch and
-AC benches, and the faults) took the remaining 29.9 min of CPU. The faults
-check took 120 s of wall time for ridgedrive's three faults and 10 s for the
-layout fault. testpin, summed over its corners, exceeds 25 min, but no single
-run of it takes more than 9.5 min, which is what sets the tail of the run on
-any number of cores. A rehearsal on two cores was not run. At 119.6 min of
-CPU it would need about 60 min of wall time at full use of both cores.
+tests, the build, the stock flow, the extraction, the model, the DC mismatch
+and AC benches, and the faults) took the remaining 31.6 min of CPU. The
+faults check took 150 s of wall time for ridgedrive's three faults and 10 s
+for the layout fault. testpin and agree, summed over their corners, exceed
+25 min, but no single run of either takes more than 10.2 min, and a single
+run is what sets the tail of CI on any number of cores. A rehearsal on two
+cores was not run. At 128.5 min of CPU it would need about 65 min of wall
+time at full use of both cores.

@@ -94,12 +94,15 @@ layout, made by `make layout-png`, is `doc/rd_integrator_layout.png`.
 
 Every figure below comes from one run of `.ci/run` (`make check`, then
 `signoff run` on both configurations side by side) on a clean clone of commit
-CIRUN with an empty HOME and CI=true, alone on 8 cores. It took CIWALL
-minutes of wall time and CICPU minutes of CPU (user and system, by
+fbd198e with an empty HOME and CI=true, alone on 8 cores. It took 23.3
+minutes of wall time and 128.5 minutes of CPU (user and system, by
 /usr/bin/time). The tests passed (264), and the run ended SIGNOFF PASS for
 `signoff/rd_integrator.toml` and SIGNOFF PASS for `signoff/ridgedrive.toml`.
-The whole-circuit runs took 89.7 minutes of CPU, summed over their run
-folders, and the longest run folder was testpin at fast_cold (9.5 minutes).
+The whole-circuit runs took 96.9 minutes of CPU, summed over their run
+folders, and the longest whole-circuit run was agree's transistor run at
+fast_cold (10.2 minutes). An earlier clean-clone run of f66425a, whose
+idle and fullscale decks ran 7 us longer at fast_cold, gave every figure
+alike in 20.9 minutes and 119.6 minutes of CPU.
 The cost of the proof, its profile and its savings are in
 `doc/simulation_cost.rst`.
 
