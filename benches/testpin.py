@@ -20,6 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rdmeas import post  # noqa: E402
+from rdmeas.runlog import DEAD_LOGIC  # noqa: E402
 from rdmeas.waveform import MeasurementError  # noqa: E402
 from rdmodel.blocks import with_includes  # noqa: E402
 
@@ -45,8 +46,7 @@ CASES = {1: "pos", -1: "neg"}
 
 # ngspice goes on after these, so a run that printed one is a failed run
 BAD_LINE = re.compile(r"(^|\s)(Error|ERROR|error):|Message: Warning|can not be reused|"
-                      r"[Tt]imestep too small|singular matrix|"
-                      r"Unable to open input file|mismatched XSPICE/co-simulator")
+                      r"[Tt]imestep too small|singular matrix")
 
 
 def corner_case(corner):
@@ -90,7 +90,7 @@ def check_start(lines, sign, common_mode, offset):
 def check_log(text, case):
     """Raise on a log line that reports a failed or partial run."""
     for line in text.splitlines():
-        if BAD_LINE.search(line):
+        if BAD_LINE.search(line) or DEAD_LOGIC.search(line):
             raise MeasurementError(f"ngspice on the {case} case: {line.strip()}")
 
 

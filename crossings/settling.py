@@ -11,7 +11,6 @@ figure over the bench's own window and over the window that follows it.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,11 +20,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rdmeas import post, power, spectrum, window  # noqa: E402
 from rdmeas.waveform import MeasurementError, read_wrdata  # noqa: E402
-from rdmodel.blocks import with_includes  # noqa: E402
+from rdmeas.runlog import check_log  # noqa: E402
+from rdmodel.blocks import run_deck, with_includes  # noqa: E402
 
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\d+(?:\.\d+)?)u\s*$", re.MULTILINE)
 TRAN_PARAM = re.compile(r"^tran\s+\S+\s+\$&(\w+)\s*$", re.MULTILINE)
-MINUTES = 60
 RLOAD = post.RLOAD
 
 
@@ -122,16 +121,14 @@ def main(argv):
         folder = Path(os.environ["SIGNOFF_DIR"])
         text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
         text = longer_deck(text)
-        (folder / "run_long.sp").write_text(with_includes(text, os.environ["SIGNOFF_HEADER"],
-                                                          os.environ["SIGNOFF_NETLIST"]))
-        with open(folder / "run_long.log", "w") as log:
-            code = subprocess.run(["ngspice", "-b", "run_long.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=MINUTES * 60,
-                                  env={**os.environ, "ROOT": str(ROOT)}).returncode
-        if code != 0:
-            raise MeasurementError(f"ngspice exited {code}")
+        # the pin file includes the top level through $ROOT, which ngspice
+        # reads from the environment
+        os.environ["ROOT"] = str(ROOT)
+        run_deck(with_includes(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]),
+                 folder, "run_long")
+        check_log(folder / "run_long.log")
         lines = measure(bench, folder, float(os.environ["SIGNOFF_VDD"]))
-    except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasurementError, OSError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

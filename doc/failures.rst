@@ -366,3 +366,14 @@ not inside the loop, so it follows the edge timing that the step control
 sets, and the reading error of a few tenths of a mV moves with it. testpin
 keeps trtol at 1, which its budget allows, and the other whole-circuit decks
 keep xtrtol at 7, where every row figure stayed within its resolution.
+
+28. Whole-circuit runs too long at 2.0 V
+----------------------------------------
+
+The first clean-clone run with the shorter decks (f66425a) printed
+run_tail_periods of 7.46 for idle and 7.35 for fullscale at fast_cold, against
+at most 5. Both decks stopped at 218 us, sized at tt, but at 2.0 V the carrier
+runs faster and the sequencer's 21 periods and the 40-period window end about
+7 us sooner. The stop is now a .csparam of the supply, 218 us less 35 us a
+volt above 1.8 V, which gave 4.43 and 4.38 at fast_cold with every figure
+unchanged, and 0.85 to 3.16 at the other corners (CI run of fbd198e).

@@ -21,6 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rdmeas import window  # noqa: E402
+from rdmeas.runlog import check_log  # noqa: E402
 from rdmeas.waveform import MeasurementError, read_wrdata  # noqa: E402
 from rdmodel.blocks import with_includes  # noqa: E402
 
@@ -132,6 +133,7 @@ def run_one(folder, text):
             env={**os.environ, "ROOT": str(ROOT)}).returncode
     if code != 0:
         raise MeasurementError(f"ngspice exited {code} in {folder}")
+    check_log(folder / "run.log")
     return parse_counts((folder / "run.log").read_text(errors="replace"))
 
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, power, spectrum, window
+from .runlog import check_log
 from .waveform import MeasurementError, read_wrdata
 
 SETTLE_AFTER_MUTE = 50e-6       # 5 L/R of the receiver
@@ -233,8 +234,6 @@ BENCHES = {"idle": idle, "testpin": testpin, "fullscale": fullscale, "tone4k": t
 
 
 def main(argv, benches=None, program="rdmeas.post"):
-    from .runlog import check_log
-
     benches = BENCHES if benches is None else benches
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m {program} {{{','.join(benches)}}}", file=sys.stderr)
