@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from rdmeas import loop, window  # noqa: E402
 from rdmeas.waveform import MeasurementError, read_wrdata  # noqa: E402
 
@@ -54,6 +55,7 @@ wrdata loop.dat loop_re loop_im
 DELAY_DECK = """loop_ac modulator delay
 .include {header}
 .include {netlist}
+.include {root}/cells/rd_bridge_leg.spice
 VDD   vdd  0 {vdd}
 VON   on   0 {vdd}
 VBEN  ben  0 {vdd}
@@ -122,7 +124,7 @@ def main():
         print(f"loop_ac: {err} is not set", file=sys.stderr)
         return 2
     half = vdd / 2
-    values = dict(header=header, netlist=netlist, vdd=vdd, half=half, gain=1 / TRIANGLE_SHARE,
+    values = dict(header=header, netlist=netlist, root=ROOT, vdd=vdd, half=half, gain=1 / TRIANGLE_SHARE,
                   low=(0.5 - TRIANGLE_SHARE / 2) * vdd, high=(0.5 + TRIANGLE_SHARE / 2) * vdd)
     try:
         run(AC_DECK.format(**values), folder, "loop")

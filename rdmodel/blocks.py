@@ -101,6 +101,7 @@ print cint_unit_f ccm_unit_f
 LEG_DECK = """rdmodel leg: switch resistances and body diodes of rd_bridge_leg
 .include {header}
 .include {netlist}
+.include {root}/cells/rd_bridge_leg.spice
 VDD   vdd  0 {vdd}
 VPVDD pvdd 0 {vdd}
 VBEN  ben  0 {vdd}
@@ -172,8 +173,10 @@ def with_includes(text, header, netlist):
 
 
 def block_deck(relative, header, netlist):
-    """A block bench of the project with the header and netlist included after its title."""
-    return with_includes((ROOT / relative).read_text(), header, netlist)
+    """A block bench of the project with the header and netlist included after
+    its title, and $ROOT spelled out, since command benches run without it."""
+    text = (ROOT / relative).read_text().replace("$ROOT", str(ROOT))
+    return with_includes(text, header, netlist)
 
 
 def run_block(key, folder, header, netlist):
@@ -191,10 +194,10 @@ def run_units(folder, header, vdd):
 
 
 def run_leg(folder, header, netlist, vdd):
-    values = dict(header=header, netlist=netlist, vdd=vdd)
-    values["switch_p"] = rewire(cell_line("rd_bridge_leg", "XMsw_p"), "XDP",
+    values = dict(header=header, netlist=netlist, vdd=vdd, root=ROOT)
+    values["switch_p"] = rewire(cell_line("rd_leg_driver", "XMsw_p"), "XDP",
                                 ["doutp", "pvdd", "pvdd", "pvdd"])
-    values["switch_n"] = rewire(cell_line("rd_bridge_leg", "XMsw_n"), "XDN",
+    values["switch_n"] = rewire(cell_line("rd_leg_driver", "XMsw_n"), "XDN",
                                 ["doutn", "0", "0", "0"])
     log = run_deck(LEG_DECK.format(**values), folder, "leg")
     return require(parse_figures(log), ["ron_p_ohm", "ron_n_ohm", "diode_p_v", "diode_n_v"], "leg")

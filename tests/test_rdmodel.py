@@ -193,19 +193,25 @@ def test_integrator_figures_refuse_missing_sweep(tmp_path):
 # Decks built from the cells and the project's benches
 # ------------------------------------------------------------------------------
 def test_cell_line_and_rewire():
-    line = blocks.cell_line("rd_bridge_leg", "XMsw_n")
+    line = blocks.cell_line("rd_leg_driver", "XMsw_n")
     device = blocks.rewire(line, "XDN", ["d", "g", "s", "b"])
     words = device.split()
     assert words[:6] == ["XDN", "d", "g", "s", "b", "sky130_fd_pr__nfet_01v8"]
     assert "w=540" in words and "$" not in device
     with pytest.raises(MeasurementError):
-        blocks.cell_line("rd_bridge_leg", "XMnone")
+        blocks.cell_line("rd_leg_driver", "XMnone")
 
 
 def test_block_deck_keeps_title_first():
     deck = blocks.block_deck("benches/blocks/carrier.sp", "/h.spice", "/n.spice").splitlines()
     assert deck[0].startswith("*") or "carrier" in deck[0]
     assert deck[1:3] == [".include /h.spice", ".include /n.spice"]
+
+
+def test_block_deck_spells_out_the_leg_level():
+    deck = blocks.block_deck("benches/blocks/bridge_leg.sp", "/h.spice", "/n.spice")
+    assert "$ROOT" not in deck
+    assert f".include {ROOT}/cells/rd_bridge_leg.spice" in deck.splitlines()
 
 
 def test_agree_deck_spells_out_pins():
@@ -216,6 +222,7 @@ def test_agree_deck_spells_out_pins():
     assert not [line for line in lines if line.startswith(".include") and "pins.spice" in line]
     assert "$ROOT" not in deck
     assert f".include {ROOT}/cells/ridgedrive.spice" in deck
+    assert f".include {ROOT}/cells/rd_bridge_leg.spice" in deck
     assert "sig_amp={0.7*0.35}" in deck
 
 

@@ -1,4 +1,5 @@
 blk_bridge_leg: two bridge legs with the receiver, in phase at idle and anti-phase at full scale
+.include $ROOT/cells/rd_bridge_leg.spice
 
 * ------------------------------------------------------------------------------
 * Stimulus timing
@@ -133,6 +134,15 @@ let fs_low_out_ns  = (fa_out_r - fa_out_f)*1e9
 let fs_high_in_ns  = (fb_in_f - fb_in_r)*1e9
 let fs_high_out_ns = (fb_out_f - fb_out_r)*1e9
 
+* OUT past the rails in the dead time: leg a sources the load current and
+* falls below PVSS when its PMOS opens, leg b sinks it and rises above PVDD
+* when its NMOS opens; the body diodes clamp both
+let out_over = v(out_b) - v(pvdd)
+meas tran out_a_min min v(out_a)  from=15u to=25u > /dev/null
+meas tran out_b_over max out_over from=15u to=25u > /dev/null
+let below_pvss_mv = -out_a_min*1e3
+let above_pvdd_mv = out_b_over*1e3
+
 echo "load_current_ma = $&iload_ma"
 echo "load_power_mw = $&p_load_mw"
 echo "input_power_mw = $&p_in_mw"
@@ -142,6 +152,8 @@ echo "fs_low_in_ns = $&fs_low_in_ns"
 echo "fs_low_out_ns = $&fs_low_out_ns"
 echo "fs_high_in_ns = $&fs_high_in_ns"
 echo "fs_high_out_ns = $&fs_high_out_ns"
+echo "below_pvss_mv = $&below_pvss_mv"
+echo "above_pvdd_mv = $&above_pvdd_mv"
 .endc
 
 .end

@@ -1,4 +1,5 @@
 blk_bridge_leg_edge: 90 ns command pulses and BEN on two bridge legs
+.include $ROOT/cells/rd_bridge_leg.spice
 
 * ------------------------------------------------------------------------------
 * Supplies

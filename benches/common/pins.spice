@@ -45,4 +45,5 @@ RMET  vtest vref 10meg
 CMET  vtest vref 100p
 
 .include $ROOT/cells/ridgedrive.spice
+.include $ROOT/cells/rd_bridge_leg.spice
 XDUT inp inn outp outn en test vtest vref ibias vdd vss pvdd pvss ridgedrive

@@ -43,6 +43,7 @@ IBIAS  ibsrc  ibias pwl(0 5u {lost_at} 5u {lost_at + 100n} 0
 +                       {lost_at + lost_for} 0 {lost_at + lost_for + 100n} 5u)
 
 .include $ROOT/cells/ridgedrive.spice
+.include $ROOT/cells/rd_bridge_leg.spice
 XDUT inp inn outp outn en test vtest vref ibias vdd vss pvdd pvss ridgedrive
 
 .control
