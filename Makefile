@@ -23,10 +23,20 @@ sizing: build/sizing/gmid.csv
 build/sizing/gmid.csv: sizing/gmid.py sizing/kit.py
 	$(PYTHON) sizing/gmid.py --out build/sizing --jobs 4
 
-layout: build/layout/rd_integrator.gds
+layout: build/layout/rd_integrator.gds build/layout/rd_leg_driver.gds \
+        build/layout/rd_leg_driver.reduced.spice
 
-build/layout/rd_integrator.gds: $(wildcard layout/*.py) | setup
-	$(PYTHON) layout/rd_integrator.py --out $@
+build/layout/%.gds: layout/%.py layout/primitives.py | setup
+	$(PYTHON) $< --out $@
+
+# The whole-circuit benches simulate rd_leg_driver's capacitance extraction with
+# the fingers of each device merged; pex set empty makes signoff extract write
+# Magic's own netlist, which the reduction reads
+build/layout/rd_leg_driver.reduced.spice: build/layout/rd_leg_driver.gds cells/rd_leg_driver.spice \
+                                          rdpex/reduce.py
+	signoff extract signoff/ridgedrive.toml rd_leg_driver -D pex= -j 1 \
+	  --out build/layout/extract --to build/layout/magic
+	$(PYTHON) -m rdpex.reduce build/layout/magic/rd_leg_driver.spice $@
 
 # The stock flow's netlist of the sequencer: on the kit's cell SPICE
 # (rd_sequencer.spice, for the recorded runs of doc/sequencer.rst), and its pin

@@ -10,4 +10,7 @@
 XCTL  IN BEN nsw_gate psw_gate nsw_on_b psw_on VDD VSS      rd_leg_control
 XDRV  nsw_on_b psw_on nsw_gate psw_gate OUT PVDD PVSS       rd_leg_driver
 
+* Route from the far bus ends back to the dead-time sense
+Cw_nsw_gate  nsw_gate  VSS  5f
+Cw_psw_gate  psw_gate  VSS  5f
 .ends rd_bridge_leg

@@ -33,17 +33,4 @@ XMpd3_n   PSW_GATE  psw_drv2  PVSS  PVSS  sky130_fd_pr__nfet_01v8 l=0.15 w=112 n
 XMsw_p    OUT  PSW_GATE  PVDD  PVDD  sky130_fd_pr__pfet_01v8 l=0.15 w=1460 nf=146 ad=211.7 as=214.6 pd=1502 ps=1523   $ 3.0 ohm at 4348 ohm um, slow_cold
 XMsw_n    OUT  NSW_GATE  PVSS  PVSS  sky130_fd_pr__nfet_01v8 l=0.15 w=540  nf=54  ad=78.3  as=81.2  pd=555.7 ps=576.2   $ 2.0 ohm at 1080 ohm um, slow_hot
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw_nsw_drv1     nsw_drv1     PVSS 2f
-Cw_nsw_drv2     nsw_drv2     PVSS 5f    $ fans out over 18 fingers
-Cw_psw_drv1     psw_drv1     PVSS 2f
-Cw_psw_drv2     psw_drv2     PVSS 10f   $ fans out over 48 fingers
-* Gate buses run the length of the switch arrays (about 60 um and 150 um of
-* wide metal), plus the sense tap back to the non-overlap gates.
-Cw_NSW_GATE     NSW_GATE     PVSS 20f
-Cw_PSW_GATE     PSW_GATE     PVSS 40f
-
-
 .ends rd_leg_driver

@@ -7,168 +7,14 @@ from pathlib import Path
 
 import gdstk
 
-# ==============================================================================
-# Layers
-# ==============================================================================
-NWELL = (64, 20)
-DIFF  = (65, 20)
-TAP   = (65, 44)
-POLY  = (66, 20)
-PRES  = (66, 13)
-LICON = (66, 44)
-LI    = (67, 20)
-MCON  = (67, 44)
-MET1  = (68, 20)
-VIA1  = (68, 44)
-MET2  = (69, 20)
-VIA2  = (69, 44)
-MET3  = (70, 20)
-VIA3  = (70, 44)
-MET4  = (71, 20)
-CAPM  = (89, 44)
-RPM   = (86, 20)
-NSDM  = (93, 44)
-PSDM  = (94, 20)
-NPC   = (95, 20)
-LVTN  = (125, 44)
-
-LABEL_TYPE = 5    # label datatype of every routing layer
-
-# Lower metal, upper metal, cut and square pad of each via level
-VIAS = {
-    VIA1: (MET1, MET2, 0.15, 0.32),
-    VIA2: (MET2, MET3, 0.20, 0.50),
-    VIA3: (MET3, MET4, 0.20, 0.60),
-}
+from primitives import (CAPM, CUT, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC,
+                        NSDM, NWELL, POLY, PRES, PSDM, RPM, VIA1, VIA2, VIA3, centre, cuts,
+                        gates, implanted, label, mos, mos_width, rect, tap_ring, tap_strip, via,
+                        wire)
 
 # ==============================================================================
-# Primitives
+# Resistor and MIM units
 # ==============================================================================
-GRID      = 0.005
-CUT       = 0.17     # licon and mcon
-CUT_PITCH = 0.36     # set by mcon spacing
-SD        = 0.40     # OTA source or drain strip between gates
-
-
-def grid(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((grid(x0), grid(x1)))
-    y0, y1 = sorted((grid(y0), grid(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-    return (x0, y0, x1, y1)
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (grid(x), grid(y)), layer=layer[0], texttype=LABEL_TYPE))
-
-
-def centre(box):
-    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
-
-
-def spread(lo, hi, size=CUT, pitch=CUT_PITCH):
-    """Centres of the cuts that fit in lo..hi, the group centred."""
-    count = max(1, int((hi - lo - size) / pitch + 1e-6) + 1)
-    first = (lo + hi) / 2 - (count - 1) * pitch / 2
-    return [grid(first + i * pitch) for i in range(count)]
-
-
-def cuts(cell, layer, x0, y0, x1, y1, size=CUT, pitch=CUT_PITCH):
-    half = size / 2
-    for x in spread(x0, x1, size, pitch):
-        for y in spread(y0, y1, size, pitch):
-            rect(cell, layer, x - half, y - half, x + half, y + half)
-
-
-def via(cell, x, y, level, lower=None, upper=None):
-    """Via with its metal pads, (width, height) each, square from VIAS if not given."""
-    bottom, top, size, pad = VIAS[level]
-    for layer, (width, height) in ((level, (size, size)), (bottom, lower or (pad, pad)),
-                                   (top, upper or (pad, pad))):
-        rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def implanted(cell, layer, implant, x0, y0, x1, y1):
-    rect(cell, layer, x0, y0, x1, y1)
-    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-
-
-def tap_strip(cell, x0, y0, x1, y1, implant=PSDM, margin=0.2, pitch=CUT_PITCH, metal=False):
-    """Tap with licon on li, and mcon and met1 over it if asked."""
-    implanted(cell, TAP, implant, x0, y0, x1, y1)
-    rect(cell, LI, x0, y0, x1, y1)
-    inner = (x0 + margin, y0 + margin, x1 - margin, y1 - margin)
-    cuts(cell, LICON, *inner, CUT, pitch)
-    if metal:
-        rect(cell, MET1, x0, y0, x1, y1)
-        cuts(cell, MCON, *inner, CUT, pitch)
-
-
-def tap_ring(cell, x0, y0, x1, y1, width, **strip):
-    """Tap ring with its outer edge on the box."""
-    tap_strip(cell, x0, y0, x1, y0 + width, **strip)
-    tap_strip(cell, x0, y1 - width, x1, y1, **strip)
-    tap_strip(cell, x0, y0 + width, x0 + width, y1 - width, **strip)
-    tap_strip(cell, x1 - width, y0 + width, x1, y1 - width, **strip)
-
-
-def gates(cell, x, y0, y1, length, sd, fingers):
-    """Poly fingers from y0 to y1 with sd between them; returns their left edges."""
-    edges = [x + sd + i * (length + sd) for i in range(fingers)]
-    for gx in edges:
-        rect(cell, POLY, gx, y0, gx + length, y1)
-    return edges
-
-
-def mos_width(length, fingers, sd=SD):
-    return fingers * length + (fingers + 1) * sd
-
-
-def mos(cell, x, y, w, l, kind, fingers=1):
-    """Transistor with its diffusion's lower left corner at (x, y), gates contacted
-    on a poly bar above the diffusion. Returns the source and drain columns,
-    the bottom of their metal, and the gate contact point."""
-    x, y = grid(x), grid(y)
-    width = mos_width(l, fingers)
-    top = y + w
-    implanted(cell, DIFF, PSDM if kind.startswith("pfet") else NSDM, x, y, x + width, top)
-    if "lvt" in kind:
-        rect(cell, LVTN, x - 0.18, y - 0.18, x + width + 0.18, top + 0.18)
-
-    # source and drain columns
-    ys = spread(y + 0.06, top - 0.06)
-    columns = []
-    for i in range(fingers + 1):
-        cx = grid(x + i * (l + SD) + SD / 2)
-        columns.append(cx)
-        for layer in (LICON, MCON):
-            cuts(cell, layer, cx - CUT / 2, y + 0.06, cx + CUT / 2, top - 0.06)
-        li_low = min(ys[0] - 0.165, ys[-1] + 0.165 - 0.5)
-        rect(cell, LI, cx - 0.085, li_low, cx + 0.085, ys[-1] + 0.165)
-        rect(cell, MET1, cx - 0.13, ys[0] - 0.145, cx + 0.13, ys[-1] + 0.145)
-
-    # gates and contact bar
-    pad = max(0.0, (0.33 - l) / 2)
-    edges = gates(cell, x, y - 0.15, top + 0.25, l, SD, fingers)
-    rect(cell, POLY, edges[0] - pad, top + 0.2, edges[-1] + l + pad, top + 0.53)
-    cy = top + 0.365
-    xs = []
-    for gx in edges:
-        xs += spread(gx - pad + 0.08, gx + l + pad - 0.08)
-        for layer in (LICON, MCON):
-            cuts(cell, layer, gx - pad + 0.08, cy - CUT / 2, gx + l + pad - 0.08, cy + CUT / 2)
-    rect(cell, LI, xs[0] - 0.165, top + 0.28, xs[-1] + 0.165, top + 0.45)
-    reach = max(0.165, 0.2 + (xs[0] - xs[-1]) / 2)
-    rect(cell, MET1, xs[0] - reach, top + 0.25, xs[-1] + reach, top + 0.48)
-    rect(cell, NPC, xs[0] - 0.185, top + 0.18, xs[-1] + 0.185, top + 0.55)
-
-    return {"columns": columns, "bottom": ys[0] - 0.145,
-            "gate": (grid(x + width / 2), top + 0.35)}
-
-
 def resistor_unit(cell, x, y, width, length):
     """res_high_po unit centred at (x, y), heads up and down; returns the head met1 boxes."""
     half = length / 2
@@ -206,13 +52,6 @@ def mim_unit(cell, x, y, side, pitch=0.8):
     rect(cell, MET3, x - half - 0.2, y - half - 0.2, x + half + 0.2, y + half + 0.2)
     rect(cell, MET4, x - half + 0.2, y - half + 0.2, x + half - 0.2, y + half - 0.2)
     cuts(cell, VIA3, x - half + 0.4, y - half + 0.4, x + half - 0.4, y + half - 0.4, 0.2, pitch)
-
-
-def wire(cell, layer, x0, y0, x1, y1, width):
-    """Straight horizontal or vertical wire between two centre points."""
-    if abs(y1 - y0) < 1e-9:
-        return rect(cell, layer, min(x0, x1) - width / 2, y0 - width / 2, max(x0, x1) + width / 2, y0 + width / 2)
-    return rect(cell, layer, x0 - width / 2, min(y0, y1) - width / 2, x0 + width / 2, max(y0, y1) + width / 2)
 
 
 # ==============================================================================

@@ -1,0 +1,275 @@
+# ==============================================================================
+# primitives.py: drawing units shared by the layout scripts
+# ==============================================================================
+import gdstk
+
+# ==============================================================================
+# Layers
+# ==============================================================================
+NWELL = (64, 20)
+DIFF  = (65, 20)
+TAP   = (65, 44)
+POLY  = (66, 20)
+PRES  = (66, 13)
+LICON = (66, 44)
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA1  = (68, 44)
+MET2  = (69, 20)
+VIA2  = (69, 44)
+MET3  = (70, 20)
+VIA3  = (70, 44)
+MET4  = (71, 20)
+VIA4  = (71, 44)
+MET5  = (72, 20)
+CAPM  = (89, 44)
+RPM   = (86, 20)
+NSDM  = (93, 44)
+PSDM  = (94, 20)
+NPC   = (95, 20)
+LVTN  = (125, 44)
+
+LABEL_TYPE = 5    # label datatype of every routing layer
+
+# Lower metal, upper metal, cut and square pad of each via level
+VIAS = {
+    VIA1: (MET1, MET2, 0.15, 0.32),
+    VIA2: (MET2, MET3, 0.20, 0.50),
+    VIA3: (MET3, MET4, 0.20, 0.60),
+    VIA4: (MET4, MET5, 0.80, 1.60),
+}
+
+# ==============================================================================
+# Primitives
+# ==============================================================================
+GRID      = 0.005
+CUT       = 0.17     # licon and mcon
+CUT_PITCH = 0.36     # set by mcon spacing
+SD        = 0.40     # source or drain strip between gates of mos
+
+LICON_PITCH = 0.34   # licon at its minimum spacing
+CHANNEL     = 0.73   # diffusion to diffusion across a shared gate channel
+
+# Metals from li up, each cut between the two it joins
+STACK = [LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, VIA4, MET5]
+
+# Cut size, pitch, and the larger enclosure of its two metals. Arrays of via2
+# and up sit 10 nm over the minimum pitch: Magic reads cuts at the minimum
+# spacing as one contact with a single node at its centre, and its resistance
+# extraction then sends a whole band's current across the band to that node.
+CUT_RULES = {
+    MCON: (0.17, 0.36, 0.06),
+    VIA1: (0.15, 0.32, 0.085),
+    VIA2: (0.20, 0.41, 0.085),
+    VIA3: (0.20, 0.41, 0.09),
+    VIA4: (0.80, 1.61, 0.31),
+}
+
+
+def grid(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((grid(x0), grid(x1)))
+    y0, y1 = sorted((grid(y0), grid(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    return (x0, y0, x1, y1)
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (grid(x), grid(y)), layer=layer[0], texttype=LABEL_TYPE))
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+def spread(lo, hi, size=CUT, pitch=CUT_PITCH):
+    """Centres of the cuts that fit in lo..hi, the group centred."""
+    count = max(1, int((hi - lo - size) / pitch + 1e-6) + 1)
+    first = (lo + hi) / 2 - (count - 1) * pitch / 2
+    return [grid(first + i * pitch) for i in range(count)]
+
+
+def aligned(lo, hi, size, pitch):
+    """As spread, but the group moves onto the grid as one, so that no cut
+    loses size or spacing to rounding."""
+    count = max(1, int((hi - lo - size) / pitch + 1e-6) + 1)
+    first = grid((lo + hi) / 2 - (count - 1) * pitch / 2)
+    if first - size / 2 < lo - 1e-9:
+        first = grid(first + GRID)
+    return [grid(first + i * pitch) for i in range(count)]
+
+
+def cut_array(cell, layer, x0, y0, x1, y1, size, pitch):
+    """Cuts on the grid filling the box."""
+    half = size / 2
+    for x in aligned(x0, x1, size, pitch):
+        for y in aligned(y0, y1, size, pitch):
+            rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size=CUT, pitch=CUT_PITCH):
+    half = size / 2
+    for x in spread(x0, x1, size, pitch):
+        for y in spread(y0, y1, size, pitch):
+            rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def via(cell, x, y, level, lower=None, upper=None):
+    """Via with its metal pads, (width, height) each, square from VIAS if not given."""
+    bottom, top, size, pad = VIAS[level]
+    for layer, (width, height) in ((level, (size, size)), (bottom, lower or (pad, pad)),
+                                   (top, upper or (pad, pad))):
+        rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def via_stack(cell, x0, y0, x1, y1, bottom, top):
+    """Plates of every metal from bottom to top over the box, joined by full cut
+    arrays."""
+    start, stop = STACK.index(bottom), STACK.index(top)
+    for layer in STACK[start:stop + 1:2]:
+        rect(cell, layer, x0, y0, x1, y1)
+    for level in STACK[start + 1:stop:2]:
+        size, pitch, margin = CUT_RULES[level]
+        cut_array(cell, level, x0 + margin, y0 + margin, x1 - margin, y1 - margin, size, pitch)
+
+
+def implanted(cell, layer, implant, x0, y0, x1, y1):
+    rect(cell, layer, x0, y0, x1, y1)
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+
+def tap_strip(cell, x0, y0, x1, y1, implant=PSDM, margin=0.2, pitch=CUT_PITCH, metal=False):
+    """Tap with licon on li, and mcon and met1 over it if asked."""
+    implanted(cell, TAP, implant, x0, y0, x1, y1)
+    rect(cell, LI, x0, y0, x1, y1)
+    inner = (x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+    cuts(cell, LICON, *inner, CUT, pitch)
+    if metal:
+        rect(cell, MET1, x0, y0, x1, y1)
+        cuts(cell, MCON, *inner, CUT, pitch)
+
+
+def tap_ring(cell, x0, y0, x1, y1, width, **strip):
+    """Tap ring with its outer edge on the box."""
+    tap_strip(cell, x0, y0, x1, y0 + width, **strip)
+    tap_strip(cell, x0, y1 - width, x1, y1, **strip)
+    tap_strip(cell, x0, y0 + width, x0 + width, y1 - width, **strip)
+    tap_strip(cell, x1 - width, y0 + width, x1, y1 - width, **strip)
+
+
+def gates(cell, x, y0, y1, length, sd, fingers):
+    """Poly fingers from y0 to y1 with sd between them; returns their left edges."""
+    edges = [x + sd + i * (length + sd) for i in range(fingers)]
+    for gx in edges:
+        rect(cell, POLY, gx, y0, gx + length, y1)
+    return edges
+
+
+def mos_width(length, fingers, sd=SD):
+    return fingers * length + (fingers + 1) * sd
+
+
+def mos(cell, x, y, w, l, kind, fingers=1):
+    """Transistor with its diffusion's lower left corner at (x, y), gates contacted
+    on a poly bar above the diffusion. Returns the source and drain columns,
+    the bottom of their metal, and the gate contact point."""
+    x, y = grid(x), grid(y)
+    width = mos_width(l, fingers)
+    top = y + w
+    implanted(cell, DIFF, PSDM if kind.startswith("pfet") else NSDM, x, y, x + width, top)
+    if "lvt" in kind:
+        rect(cell, LVTN, x - 0.18, y - 0.18, x + width + 0.18, top + 0.18)
+
+    # source and drain columns
+    ys = spread(y + 0.06, top - 0.06)
+    columns = []
+    for i in range(fingers + 1):
+        cx = grid(x + i * (l + SD) + SD / 2)
+        columns.append(cx)
+        for layer in (LICON, MCON):
+            cuts(cell, layer, cx - CUT / 2, y + 0.06, cx + CUT / 2, top - 0.06)
+        li_low = min(ys[0] - 0.165, ys[-1] + 0.165 - 0.5)
+        rect(cell, LI, cx - 0.085, li_low, cx + 0.085, ys[-1] + 0.165)
+        rect(cell, MET1, cx - 0.13, ys[0] - 0.145, cx + 0.13, ys[-1] + 0.145)
+
+    # gates and contact bar
+    pad = max(0.0, (0.33 - l) / 2)
+    edges = gates(cell, x, y - 0.15, top + 0.25, l, SD, fingers)
+    rect(cell, POLY, edges[0] - pad, top + 0.2, edges[-1] + l + pad, top + 0.53)
+    cy = top + 0.365
+    xs = []
+    for gx in edges:
+        xs += spread(gx - pad + 0.08, gx + l + pad - 0.08)
+        for layer in (LICON, MCON):
+            cuts(cell, layer, gx - pad + 0.08, cy - CUT / 2, gx + l + pad - 0.08, cy + CUT / 2)
+    rect(cell, LI, xs[0] - 0.165, top + 0.28, xs[-1] + 0.165, top + 0.45)
+    reach = max(0.165, 0.2 + (xs[0] - xs[-1]) / 2)
+    rect(cell, MET1, xs[0] - reach, top + 0.25, xs[-1] + reach, top + 0.48)
+    rect(cell, NPC, xs[0] - 0.185, top + 0.18, xs[-1] + 0.185, top + 0.55)
+
+    return {"columns": columns, "bottom": ys[0] - 0.145,
+            "gate": (grid(x + width / 2), top + 0.35)}
+
+
+def finger_row(cell, x, y, w, l, kind, fingers, sd, columns=1, below=0.13, above=0.13):
+    """Fingers of one device with the lower left corner of the diffusion at (x, y).
+    Every source and drain strip is contacted over the whole finger width by
+    columns of licon at the minimum pitch, with li and a met1 strip on top. Poly
+    runs from below under the diffusion to above over it. Returns the strip
+    centres, the gates' left edges, the diffusion and the half width of the
+    met1 strips."""
+    x, y = grid(x), grid(y)
+    top = y + w
+    span = mos_width(l, fingers, sd)
+    implanted(cell, DIFF, PSDM if kind.startswith("pfet") else NSDM, x, y, x + span, top)
+
+    licons = [(i - (columns - 1) / 2) * LICON_PITCH for i in range(columns)]
+    mcons = [(i - (columns - 1) / 2) * CUT_PITCH for i in range(columns)]
+    li_half = mcons[-1] + CUT / 2
+    metal_half = max(0.13, li_half + 0.03)
+    licon_ys = aligned(y + 0.06, top - 0.06, CUT, LICON_PITCH)
+    mcon_ys = aligned(y + 0.06, top - 0.06, CUT, CUT_PITCH)
+    li_low = min(licon_ys[0] - 0.165, mcon_ys[0] - 0.085)
+    li_high = max(licon_ys[-1] + 0.165, mcon_ys[-1] + 0.085)
+    strips = []
+    for i in range(fingers + 1):
+        cx = grid(x + sd / 2 + i * (l + sd))
+        strips.append(cx)
+        for dx in licons:
+            cut_array(cell, LICON, cx + dx - CUT / 2, y + 0.06, cx + dx + CUT / 2, top - 0.06,
+                      CUT, LICON_PITCH)
+        for dx in mcons:
+            cut_array(cell, MCON, cx + dx - CUT / 2, y + 0.06, cx + dx + CUT / 2, top - 0.06,
+                      CUT, CUT_PITCH)
+        rect(cell, LI, cx - li_half, li_low, cx + li_half, li_high)
+        rect(cell, MET1, cx - metal_half, y, cx + metal_half, top)
+
+    edges = gates(cell, x, y - below, top + above, l, sd, fingers)
+    return {"strips": strips, "gates": edges, "box": (x, y, x + span, top), "half": metal_half}
+
+
+def gate_channel(cell, edges, l, y, x0=None):
+    """Poly bar over diffusion edge y joining the gates that reach it, with one
+    licon and mcon a gate, li, and a met1 bar that may run left to x0."""
+    centres = [grid(gx + l / 2) for gx in edges]
+    cy = y + 0.365
+    rect(cell, POLY, centres[0] - 0.165, y + 0.2, centres[-1] + 0.165, y + 0.53)
+    for cx in centres:
+        for layer in (LICON, MCON):
+            rect(cell, layer, cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+    rect(cell, LI, centres[0] - 0.165, y + 0.28, centres[-1] + 0.165, y + 0.45)
+    rect(cell, NPC, centres[0] - 0.185, y + 0.18, centres[-1] + 0.185, y + 0.55)
+    left = centres[0] - 0.145 if x0 is None else min(x0, centres[0] - 0.145)
+    rect(cell, MET1, left, cy - 0.16, centres[-1] + 0.145, cy + 0.16)
+
+
+def wire(cell, layer, x0, y0, x1, y1, width):
+    """Straight horizontal or vertical wire between two centre points."""
+    if abs(y1 - y0) < 1e-9:
+        return rect(cell, layer, min(x0, x1) - width / 2, y0 - width / 2, max(x0, x1) + width / 2, y0 + width / 2)
+    return rect(cell, layer, x0 - width / 2, min(y0, y1) - width / 2, x0 + width / 2, max(y0, y1) + width / 2)
+
