@@ -57,9 +57,12 @@ build/sequencer/rd_sequencer.spice: rtl/rd_sequencer.sv flow/cdl.py flow/config.
 sequencer-schematic: build/sequencer/rd_sequencer.spice
 	cp $< cells/rd_sequencer.spice
 
-# Picture of the drawn block for the documents, by KLayout's Python module
-layout-png: build/layout/rd_integrator.gds
-	$${PYTHON_EXE:-python3} doc/plots/layout_png.py $< doc/rd_integrator_layout.png
+# Pictures of the drawn blocks for the documents, by KLayout's Python module
+layout-png: build/layout/rd_integrator.gds build/layout/rd_leg_driver.gds
+	$${PYTHON_EXE:-python3} doc/plots/layout_png.py build/layout/rd_integrator.gds \
+	  doc/rd_integrator_layout.png
+	$${PYTHON_EXE:-python3} doc/plots/layout_png.py build/layout/rd_leg_driver.gds \
+	  doc/rd_leg_driver_layout.png
 
 # ------------------------------------------------------------------------------
 # Whole amplifier at typical

@@ -55,7 +55,8 @@ rd_integrator      res_high_po input, feedback and test replica resistors, mute 
 rd_carrier         triangle carrier from a current-steered integrator and window comparator,
                    clock watchdog
 rd_pwm_comparator  continuous comparator, one a leg
-rd_bridge_leg      non-overlap logic, tapered drivers, 2 ohm NMOS and 3 ohm PMOS switches
+rd_leg_control     command gate, non-overlap logic and dead-time delays, one a leg
+rd_leg_driver      tapered drivers, 2 ohm NMOS and 3 ohm PMOS switches, one a leg
 rd_sense           two-pole filter and gain-8 difference buffer
 rd_bias            IBIAS reference and mirror bank gated by ON
 rd_sequencer       enable, mute and reset sequencing on the carrier clock
@@ -109,9 +110,9 @@ The limits are the specification's. The figures are the least and the
 greatest over the four corners below (and over 30 fixed-seed mismatch samples
 where a sigma is given), with the tt figure where the results give it. They
 come from the clean-clone CI run named in the README (ridgedrive, section 4,
-Results). "Extracted" means the capacitance extraction of the drawn
-rd_integrator with every other block on its schematic, and "schematic" means
-every block on its schematic.
+Results). "Extracted" means the capacitance extractions of the drawn
+rd_integrator and rd_leg_driver with every other block on its schematic, and
+"schematic" means every block on its schematic.
 
 =========== ======= ======= ======= =====================================
 Corner      Process VDD (V) T (C)   res, cap
@@ -308,8 +309,24 @@ Cint, common-mode capacitors) below it, both mirrored about one vertical axis.
 The OTA input pair is two rows of ABBA over BAAB, and the resistor strings
 are mirrored about the axis with a dummy unit at each row end. The block
 passes Magic's DRC and the kit's KLayout deck with no error and matches its
-schematic in netgen. The other blocks are not drawn yet.
+schematic in netgen.
 
 .. figure:: rd_integrator_layout.png
 
    Layout of rd_integrator.
+
+rd_leg_driver, the driver stage of each bridge half, is drawn whole by a
+second gdstk script, 133.1 um by 29.4 um. The PMOS and NMOS switches are each
+two rows of 10 um fingers mirrored about a shared gate channel, with met5
+plates for OUT, PVDD and PVSS over them and a double guard ring round each
+array. The series resistance of the full-scale path through two drawn stages,
+from PVDD to PVSS with straps, vias and contacts, is 3.91 ohm to 5.85 ohm over
+the four corners (6.0 ohm maximum), and the gate buses reach their farthest
+finger within 50 ps. The wire resistance of the path is not in the
+whole-circuit benches, which simulate the capacitance extraction, and lowers
+the full-scale efficiency by about 0.45 points at slow_hot. The control half
+of each leg and the other blocks are not drawn yet.
+
+.. figure:: rd_leg_driver_layout.png
+
+   Layout of rd_leg_driver.

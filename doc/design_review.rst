@@ -221,16 +221,19 @@ The table lists every finding with its present cover.
      - serious
      - rd_bridge_leg splits into rd_leg_control and rd_leg_driver, and the
        fault moves into rd_leg_control.
-     - Not yet covered. The split belongs to the drawn driver stage, which is
-       not built; the pending list holds it.
+     - The faults check of signoff/ridgedrive.toml with the patch on
+       cells/rd_leg_control.spice, in the clean-clone CI run named in the
+       README.
    * - R19
      - A minimum dead-time row on a capacitance-only extraction catches
        nothing that LVS misses.
      - serious
      - The drawn driver stage is judged on the path resistance through two
        stages with wire resistance.
-     - Not yet covered. driver_path_resistance_drawn belongs to the drawn
-       driver stage, which is not built; the pending list holds it.
+     - driver_path_resistance_drawn at four corners in
+       signoff/rd_leg_driver.toml (3.91 to 5.85 ohm), and its layout fault of
+       one licon column, which LVS passes and the row fails
+       (doc/rd_leg_driver_layout.rst).
    * - R20
      - A comparator sized for 3 mV by area alone slows past the 90 ns
        command, and with 8 times the current breaks the current row.
@@ -246,13 +249,13 @@ The table lists every finding with its present cover.
        and bulk are PVSS.
      - minor
      - Every driver stage goes into rd_leg_driver on PVDD and PVSS.
-     - Not yet covered. rd_leg_driver is not built; the pending list holds it.
+     - LVS of rd_leg_driver in signoff/rd_leg_driver.toml, whose only
+       supplies are PVDD and PVSS.
    * - R22
      - The electromigration note used 5 mA rms.
      - minor
      - The layout note uses 6.7 mA average, 6.84 mA rms and 7 mA peak.
-     - Not yet covered. The layout note belongs to the drawn driver stage,
-       which is not built.
+     - doc/rd_leg_driver_layout.rst, section 5.
    * - R23
      - The fault budget of 10 to 15 min looked short.
      - minor

@@ -377,3 +377,37 @@ runs faster and the sequencer's 21 periods and the 40-period window end about
 7 us sooner. The stop is now a .csparam of the supply, 218 us less 35 us a
 volt above 1.8 V, which gave 4.43 and 4.38 at fast_cold with every figure
 unchanged, and 0.85 to 3.16 at the other corners (CI run of fbd198e).
+
+29. Switch path over its row on the first drawn stage
+-----------------------------------------------------
+
+The first layout of rd_leg_driver contacted each source and drain strip with
+one licon column and joined the rows to met5 combs. Its path read 6.59 ohm at
+slow_hot on the extraction with wire resistance, against 6.0 ohm, while the
+schematic reads 4.82 ohm. Most of the 1.8 ohm sat in the licon contacts (585
+ohm a cut on p+ and 185 ohm on n+). Met5 plates over met2 to met4 bands and a
+second licon column in 0.63 um strips brought it to 6.10 ohm. The rest came
+from Magic's resistance extraction, which reads an array of via2 or via3 at the
+minimum spacing as one contact with one node at its centre and sends a band's
+whole current across the band to it. Pitching those arrays 10 nm over the
+minimum keeps every cut apart, and the path reads 5.85 ohm at slow_hot
+(``doc/rd_leg_driver_layout.rst``). With one licon column on the final
+structure it reads 6.39 ohm, which is now the planted layout fault.
+
+30. Ideal wire loads refused by LVS
+-----------------------------------
+
+The split left rd_leg_driver with the estimated wire loads of the old leg as
+ideal capacitors, and signoff's LVS refused its schematic for holding ideal
+elements. The loads left the schematic with the layout. The sense route from
+the far bus ends back to rd_leg_control stays estimated at the level above
+(5 fF on each gate net in ``cells/rd_bridge_leg.spice``).
+
+31. Model benches lost the leg after the split
+----------------------------------------------
+
+After the split the block benches of the leg include ``cells/rd_bridge_leg.spice``
+through $ROOT. signoff sets it for plain decks, but thd, pop and agree build
+their block decks in rdmodel, and ngspice stopped with "Cannot read
+environmental variable ROOT". ``rdmodel.blocks.block_deck`` now spells out the
+project root, and a test checks that no $ROOT is left in the leg's deck.

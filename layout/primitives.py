@@ -1,6 +1,9 @@
 # ==============================================================================
 # primitives.py: drawing units shared by the layout scripts
 # ==============================================================================
+import argparse
+from pathlib import Path
+
 import gdstk
 
 # ==============================================================================
@@ -273,3 +276,18 @@ def wire(cell, layer, x0, y0, x1, y1, width):
         return rect(cell, layer, min(x0, x1) - width / 2, y0 - width / 2, max(x0, x1) + width / 2, y0 + width / 2)
     return rect(cell, layer, x0 - width / 2, min(y0, y1) - width / 2, x0 + width / 2, max(y0, y1) + width / 2)
 
+
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+def write_cell(name, draw):
+    """Draw one cell into the GDS file named by --out, flattened alone."""
+    parser = argparse.ArgumentParser(description=f"Draw {name}")
+    parser.add_argument("--out", required=True, help="GDS file to write")
+    args = parser.parse_args()
+    top = draw(gdstk.Library(name, unit=1e-6, precision=1e-9))
+    out = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    out.add(top)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    out.write_gds(args.out)

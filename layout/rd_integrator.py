@@ -2,15 +2,13 @@
 # ==============================================================================
 # rd_integrator.py: layout of the loop integrator, drawn with gdstk
 # ==============================================================================
-import argparse
-from pathlib import Path
 
 import gdstk
 
 from primitives import (CAPM, CUT, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC,
                         NSDM, NWELL, POLY, PRES, PSDM, RPM, VIA1, VIA2, VIA3, centre, cuts,
-                        gates, implanted, label, mos, mos_width, rect, tap_ring, tap_strip, via,
-                        wire)
+                        gates, implanted, label, mos, mos_width, rect, tap_ring, tap_strip,
+                        via, wire, write_cell)
 
 # ==============================================================================
 # Resistor and MIM units
@@ -777,17 +775,5 @@ def draw(lib):
     return top
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw rd_integrator")
-    parser.add_argument("--out", required=True, help="GDS file to write")
-    args = parser.parse_args()
-    lib = gdstk.Library("rd_integrator", unit=1e-6, precision=1e-9)
-    top = draw(lib)
-    out = gdstk.Library("rd_integrator", unit=1e-6, precision=1e-9)
-    out.add(top)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    out.write_gds(args.out)
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("rd_integrator", draw)

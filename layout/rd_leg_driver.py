@@ -2,15 +2,13 @@
 # ==============================================================================
 # rd_leg_driver.py: layout of the bridge driver stage, drawn with gdstk
 # ==============================================================================
-import argparse
 import math
-from pathlib import Path
 
 import gdstk
 
-from primitives import (CHANNEL, LICON_PITCH, MET1, MET2, MET3, MET4, MET5, NSDM, NWELL,
-                        PSDM, VIA1, VIA2, VIA4, cut_array, finger_row, gate_channel, grid,
-                        label, rect, tap_ring, tap_strip, via, via_stack, wire)
+from primitives import (CHANNEL, LICON_PITCH, MET1, MET2, MET3, MET4, MET5, NSDM, NWELL, PSDM,
+                        VIA1, VIA2, VIA4, cut_array, finger_row, gate_channel, grid, label,
+                        rect, tap_ring, tap_strip, via, via_stack, wire, write_cell)
 
 # ==============================================================================
 # Devices
@@ -329,17 +327,5 @@ def draw(lib):
     return cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw rd_leg_driver")
-    parser.add_argument("--out", required=True, help="GDS file to write")
-    args = parser.parse_args()
-    lib = gdstk.Library("rd_leg_driver", unit=1e-6, precision=1e-9)
-    top = draw(lib)
-    out = gdstk.Library("rd_leg_driver", unit=1e-6, precision=1e-9)
-    out.add(top)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    out.write_gds(args.out)
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("rd_leg_driver", draw)

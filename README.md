@@ -35,7 +35,9 @@ each comparator drives one half of the H-bridge.
 
 Each block is one SPICE subcircuit in `cells/`, kept by hand and sized from gm/ID and
 inverter delay tables that `sizing/gmid.py` makes from the PDK's own devices. The
-top level `cells/ridgedrive.spice` only connects them. Every res_high_po unit has
+top level `cells/ridgedrive.spice` only connects them, and
+`cells/rd_bridge_leg.spice` joins rd_leg_control and rd_leg_driver into one
+bridge half; the benches include both. Every res_high_po unit has
 one of the kit's precision widths (1.41 um, or 0.35 um for the 100 kohm units).
 
 | Cell | Contents |
@@ -43,7 +45,8 @@ one of the kit's precision widths (1.41 um, or 0.35 um for the 100 kohm units).
 | rd_integrator | res_high_po array (Rin, Rfb, test replica, units w = 1.41 l = 42.5), mute switches at the summing nodes, folded-cascode OTA with nfet_01v8_lvt inputs and resistive-sense CMFB, cap_mim_m3_1 Cint of 12.5 pF, 50 pF lvt MOS common-mode capacitors, reset switches. Drawn (section 3) |
 | rd_carrier | current-steered integrator on a MIM capacitor, window comparator (PMOS pair low, NMOS pair high), NOR latch, VDD ladder for thresholds and VCM, clock watchdog with bias-loss check |
 | rd_pwm_comparator | continuous comparator with nfet_01v8_lvt and pfet_01v8_lvt pairs in parallel, one a leg |
-| rd_bridge_leg | non-overlap logic with immediate blocking, tapered drivers on PVDD, 2 ohm NMOS and 3 ohm PMOS switches |
+| rd_leg_control | command gate, non-overlap logic with immediate blocking, both dead-time RC delays, on VDD and VSS; one a leg |
+| rd_leg_driver | tapered driver chains and the switch pair (2 ohm NMOS, 3 ohm PMOS), on PVDD and PVSS; one a leg. Drawn (section 3) |
 | rd_sense | 1.2 Mohm and 30 pF first pole, gain-8 difference amplifier with 12 Mohm and 1.37 pF feedback, two-stage buffer |
 | rd_bias | NMOS reference diode for IBIAS and a mirror bank gated by ON |
 | rd_sequencer | SystemVerilog in `rtl/`: reset synchroniser on CLKBAD, two-flop synchronisers on EN and TEST, 8 periods for bias, CMFB and carrier, BEN and RST on one valley, mute released 8 periods later unless TEST holds it, the reverse on EN falling. Synthesised by the kit's stock OpenROAD flow (`flow/`), 73 cells. In the whole-circuit benches its pin cells are the kit's transistors and the flow's gate-level netlist runs between them in Icarus through ngspice's d_cosim (`flow/cosim.py`); the flow's transistor netlist, committed as `cells/rd_sequencer.spice` by `make sequencer-schematic` and compared with the build by signoff, is not in them (`doc/sequencer.rst`) |
@@ -54,7 +57,9 @@ the transistors at each corner (`rdmodel/`), runs in Verilator, and judges the
 THD, enable pop and model agreement rows (`doc/distortion.rst`). The datasheet
 is `doc/datasheet.rst` and the production test is `doc/tester_procedure.rst`.
 
-## 3. Layout of rd_integrator
+## 3. Layout
+
+### 3.1 rd_integrator
 
 rd_integrator is drawn whole by `layout/rd_integrator.py` (gdstk), which
 `make layout` runs into `build/layout/rd_integrator.gds`. No GDS is committed.
@@ -89,6 +94,33 @@ bypass MIMs of the CMFB sense node to VSS in the layout script, and LVS
 refuses it. In `signoff/ridgedrive.toml` the cell has its layout key, so
 every whole-circuit and row bench simulates the extraction. A picture of the
 layout, made by `make layout-png`, is `doc/rd_integrator_layout.png`.
+
+### 3.2 rd_leg_driver
+
+rd_leg_driver, the driver stage of each bridge half, is drawn whole by
+`layout/rd_leg_driver.py`, which `make layout` runs into
+`build/layout/rd_leg_driver.gds`. The cell is 133.1 um by 29.4 um (3913 um2).
+The PMOS switch (146 fingers of 10 um) and the NMOS switch (54 fingers) are
+each two rows mirrored about a shared gate channel, side by side, with their
+driver chains at the outer ends. Every source and drain strip holds two licon
+columns over the whole finger. met5 plates carry OUT over both arrays and
+PVDD and PVSS over their sources, each joined to met2 to met4 bands over the
+rows. Each final stage drives its gate bus at the middle, and the gate ports
+are labelled at the far ends. A double guard ring surrounds each array. The
+strap resistances, gate-bus delays, electromigration and guard rings are in
+`doc/rd_leg_driver_layout.rst`, and its picture is
+`doc/rd_leg_driver_layout.png`.
+
+`signoff run signoff/rd_leg_driver.toml` checks the drawn cell alone: both DRC
+decks, LVS against `cells/rd_leg_driver.spice`, and the series resistance of
+the full-scale path through two drawn stages on the extraction with wire
+resistance (core_leg_driver), at most 6.0 ohm at the four locked corners. Its
+planted fault contacts the switch fingers with one licon column, which LVS
+passes and that row fails. In `signoff/ridgedrive.toml` every bench simulates
+the cell's capacitance extraction reduced by `rdpex.reduce`, which merges the
+fingers of each device (14 devices a leg instead of 285) and keeps every
+extracted capacitor. The wire resistance of the switch path is not in those
+benches, and costs about 0.45 points of efficiency at slow_hot.
 
 ## 4. Results
 
@@ -253,12 +285,12 @@ stands in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and the top level |
-| layout/ | the gdstk layout script of rd_integrator |
+| layout/ | the gdstk layout scripts of rd_integrator and rd_leg_driver, and their shared drawing units |
 | rtl/ | the SystemVerilog of rd_sequencer |
 | flow/ | the stock-flow settings of rd_sequencer and the script that writes its netlist for ngspice |
 | model/ | the real-number SystemVerilog model, one module a block |
 | rdmodel/ | the model's parameter benches, build and run, and its measurements |
-| benches/ | whole-circuit and row testbenches (plain ngspice decks), the loop_ac command bench, core_cmfb_ac of the drawn block |
+| benches/ | whole-circuit and row testbenches (plain ngspice decks), the loop_ac command bench, core_cmfb_ac and core_leg_driver of the drawn blocks |
 | benches/blocks/ | each block's own testbenches, run at single corners outside CI |
 | benches/events/ | power-up and bias-loss testbenches, run outside CI |
 | benches/model/ | the thd, pop and agree command benches |
@@ -266,7 +298,8 @@ stands in `signoff/pending`.
 | crossings/ | the configuration of the range crossings, mismatch and event runs (`make crossings`), the settling runs (`make settling`), and their measurements |
 | profile/ | the CPU profile of a whole-circuit carrier period (`make profile`) |
 | rdmeas/ | measurements: windows, means, Fourier gain and THD, efficiency, phase margin |
+| rdpex/ | the reduction of rd_leg_driver's capacitance extraction (fingers merged) |
 | sizing/ | gm/ID, on-resistance and inverter delay tables from the PDK's devices |
 | signoff/ | the sign-off configurations, the copies of the locked limits, the pending list |
 | tests/ | measurement tests, planted faults (tests/faults/) |
-| doc/ | datasheet, tester procedure, sequencer, distortion, design review, design failures, block testbench figures, crossings, comparator offset, simulation cost, the curves and their scripts |
+| doc/ | datasheet, tester procedure, sequencer, distortion, design review, design failures, block testbench figures, crossings, comparator offset, simulation cost, the driver stage's layout, the curves and their scripts |
