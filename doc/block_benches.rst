@@ -98,6 +98,24 @@ fast_cold   4.1 / 4.5      4.3 / 5.4     5.1 uA           98.0%
 blk_bridge_leg_edge passes 90 ns high and low pulses within 1.3 ns of their
 width at every corner, and takes OUT low within 12.2 ns of BEN falling.
 
+rd_bridge_leg is now the level above rd_leg_control and rd_leg_driver, and
+both benches include it. The table above is of the first-cut leg. With
+rd_leg_driver drawn and its reduced capacitance extraction simulated,
+blk_bridge_leg gives the figures below (``signoff sim signoff/ridgedrive.toml
+blk_bridge_leg --corner tt,slow_hot,slow_cold,fast_cold``, on 307c66d). OUT
+passing the rails in the dead time is read at full scale.
+
+=========== ============== ============= ================ ============ =============== ===============
+Corner      dead time (ns) delay (ns)    idle I, a leg    efficiency   OUT below PVSS  OUT above PVDD
+=========== ============== ============= ================ ============ =============== ===============
+tt          5.3 / 5.6      6.3 / 7.4     5.1 uA           97.5%        650 mV          691 mV
+slow_hot    7.2 / 7.2      8.6 / 8.8     4.5 uA           96.9%        648 mV          666 mV
+slow_cold   7.8 / 7.2      9.2 / 9.5     4.4 uA           96.9%        663 mV          746 mV
+fast_cold   3.9 / 4.1      4.4 / 5.3     6.4 uA           97.9%        650 mV          673 mV
+=========== ============== ============= ================ ============ =============== ===============
+
+blk_bridge_leg_edge was not rerun on the drawn stage.
+
 5. rd_sense
 -----------
 

@@ -128,25 +128,26 @@ The characteristics are given below.
 ======================================= ================= ========= ============ ========= ========= ==============================
 Parameter                               Limit             Min       Typical      Max       Netlist   Bench
 ======================================= ================= ========= ============ ========= ========= ==============================
-Bridge offset, inputs shorted, mean     within 25 mV      -0.082 mV -0.082 mV    0.030 mV  extracted idle
+Bridge offset, inputs shorted, mean     within 25 mV      -0.080 mV -0.080 mV    0.030 mV  extracted idle
 Bridge offset, sigma                    8.333 mV max      2.71 mV   2.755 mV     2.80 mV   extracted offset_mc, 30 samples
-Bridge offset, abs(mean) + 3 sigma      25 mV max         8.13 mV   8.35 mV      8.39 mV   extracted idle, offset_mc
-Test-pin reading / 8 less offset, mean  within 5 mV       0.029 mV  0.106 mV     0.214 mV  extracted testpin
+Bridge offset, abs(mean) + 3 sigma      25 mV max         8.13 mV   8.34 mV      8.39 mV   extracted idle, offset_mc
+Test-pin reading / 8 less offset, mean  within 5 mV       0.033 mV  0.111 mV     0.213 mV  extracted testpin
 Test-pin reading / 8 less offset, sigma 1.667 mV max      0.60 mV   0.62 mV      0.64 mV   schematic testpin_mc, 30 samples
 Test-pin error, abs(mean) + 3 sigma     5 mV max                                 2.14 mV   both      testpin, testpin_mc
-THD, 1 kHz, 70% of full scale           1% max            0.038%    0.059%       0.066%    model     thd
-THD, 1 kHz, 70% of full scale, stretch  0.1% max          0.038%    0.059%       0.066%    model     thd
-Enable pop across the receiver, stretch 20 mV max         9.57 mV   11.66 mV     13.14 mV  model     pop
-Efficiency, full scale, slow_hot        80% min                     95.00%                 extracted fullscale
-Quiescent supply current, tt            250 uA max                  136.8 uA               extracted idle
+THD, 1 kHz, 70% of full scale           1% max            0.040%    0.058%       0.067%    model     thd
+THD, 1 kHz, 70% of full scale, stretch  0.1% max          0.040%    0.058%       0.067%    model     thd
+Enable pop across the receiver, stretch 20 mV max         9.82 mV   11.45 mV     13.34 mV  model     pop
+Efficiency, full scale, slow_hot        80% min                     94.97%                 extracted fullscale
+Quiescent supply current, tt            250 uA max                  138.7 uA               extracted idle
 Loop phase margin                       45 deg min        73.2 deg  75.7 deg     78.0 deg  extracted loop_ac
-Gain, steady input                      3.8 to 4.2 V/V    3.900     3.966        4.012     extracted fullscale
+Gain, steady input                      3.8 to 4.2 V/V    3.899     3.966        4.013     extracted fullscale
 Gain at 4 kHz, 70% of full scale, tt    11.79 to 12.29 dB           11.959 dB              extracted tone4k
-Model gain less transistor gain, 4 kHz  within 0.3 dB     -0.018 dB -0.006 dB    -0.002 dB model     agree
+Model gain less transistor gain, 4 kHz  within 0.3 dB     -0.018 dB -0.006 dB    -0.000 dB model     agree
 CMFB phase margin                       45 deg min        69.1 deg  70.8 deg     73.5 deg  extracted cmfb_ac
 CMFB phase margin, drawn block alone    45 deg min        69.1 deg               73.5 deg  extracted core_cmfb_ac
+Switch path of two drawn stages, 7 mA   6.0 ohm max       3.91 ohm  4.66 ohm     5.85 ohm  with R    core_leg_driver
 Sense buffer phase margin               45 deg min        101.7 deg 106.7 deg    113.7 deg schematic sense_ac
-Start-up, EN to a settled receiver      200 us max        51.1 us   56.1 us      58.4 us   extracted idle
+Start-up, EN to a settled receiver      200 us max        53.4 us   56.1 us      58.4 us   extracted idle
 Sequencer bench failures of 87 checks   0                           0                      RTL       seq_bench
 Sequencer outputs unknown after reset   0                           0                      RTL       seq_reset
 Sequencer routing violations            0                           0                      flow      seq_flow
@@ -154,6 +155,8 @@ Sequencer slack, slow and fast Liberty  0 ns min          0.111 ns              
 Sequencer outputs unlike the RTL's      0 (project row)   0                      0         pins+gate sequencer, 165 periods
 ======================================= ================= ========= ============ ========= ========= ==============================
 
+The switch path row is simulated on the extraction of rd_leg_driver with
+wire resistance ("with R"); the other extracted rows use capacitance only.
 The offset sigma of 30 samples is known to about 13%. The efficiency and
 quiescent rows are judged at one corner each, slow_hot and tt, and the typical
 column holds that figure. The bridge offset row is judged on the worst mean

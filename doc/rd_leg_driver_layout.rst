@@ -33,7 +33,7 @@ holds two columns of licon at the minimum pitch over the whole 10 um finger
 the contact resistance alone took the switch path over its 6.0 ohm row at
 slow_hot (``doc/failures.rst``, entry 29). The wider strips double the drain
 area on OUT against the schematic's estimate (176 um2 against 78 um2 for the
-NMOS switch), which adds about 1.5 uA to the quiescent current at tt.
+NMOS switch), which adds 0.8 uA to 1.7 uA to the quiescent current.
 
 Each row half is a band of met2, met3 and met4 joined by via2 and via3 arrays
 over its whole length: the drain bands lie next to the gate channel and the

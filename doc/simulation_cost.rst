@@ -233,46 +233,84 @@ between 0.5 and 2, is not moved by a change of this size.
 6. Cost in CI
 -------------
 
-``.ci/run`` ran on a clean clone of fbd198e with an empty HOME and CI=true,
-alone on the 8 cores, under /usr/bin/time. It passed its 264 tests and ended
-SIGNOFF PASS for both configurations. Its figures against the budgets are
-given in the table below. A clean-clone run of f66425a before it, whose idle
-and fullscale decks ran 7 us longer at 2.0 V, gave the same row figures in
-20.9 min and 119.6 min of CPU, so the CPU seconds vary by about 7% from run
-to run.
+``.ci/run`` ran on a clean clone of cfc9fd8, with both driver stages drawn,
+with an empty HOME and CI=true, alone on the 8 cores, under /usr/bin/time.
+It passed its 299 tests and ended SIGNOFF PASS for the three configurations.
+Its figures against the budgets of the drawn driver stage are given in the
+table below, beside the run of fbd198e on the schematic leg. CPU seconds vary
+by about 7% from run to run (two clean-clone runs of the same circuit, f66425a
+and fbd198e, gave 119.6 min and 128.5 min).
 
-=========================================== ============ ==========
-Figure                                      CI run       Budget
-=========================================== ============ ==========
-CPU of .ci/run (user and system)            128.5 min    175 min
-Wall time on 8 cores                        23.3 min     30 min
-Whole-circuit CPU, summed over run folders  96.9 min     120 min
-Longest whole-circuit run                   10.2 min     25 min
-=========================================== ============ ==========
+=========================================== ============ ============ ==========
+Figure                                      fbd198e      cfc9fd8      Budget
+=========================================== ============ ============ ==========
+CPU of .ci/run (user and system)            128.5 min    153.5 min    200 min
+Wall time on 8 cores                        23.3 min     26.0 min     30 min
+Whole-circuit CPU, summed over run folders  96.9 min     115.4 min    140 min
+Longest whole-circuit run                   10.2 min     12.0 min     25 min
+=========================================== ============ ============ ==========
 
 The whole-circuit CPU is the sum of the ngspice_cpu_seconds lines that each
 whole-circuit deck prints from benches/common/cpu_seconds.sh, since ngspice's
-``rusage`` reports wall time only. The whole-circuit benches simulated about
-1670 periods of 2.5 us (idle and fullscale 87 a corner, 84 at 2.0 V, testpin
-64, agree 145, and tone4k 145 at tt alone) against 2560 before. The costliest
-benches, summed over their corners, are given below.
+``rusage`` reports wall time only. The whole-circuit benches simulated the
+same periods as before (idle and fullscale 87 a corner, 84 at 2.0 V, testpin
+64, agree 145, and tone4k 145 at tt alone). The costliest benches of the run
+of cfc9fd8, summed over their corners, are given below.
 
 =========== ========== ================================= ===============
 Bench       CPU (min)  Runs                              Longest run
 =========== ========== ================================= ===============
-testpin     31.5       four corners, trtol 1             9.4 (fast_cold)
-agree       28.3       four transistor runs, and model   10.2 (fast_cold)
-fullscale   16.5       four corners                      5.5 (fast_cold)
-idle        13.8       four corners                      3.8 (fast_cold)
-tone4k      6.8        tt                                6.8
+testpin     39.7       four corners, trtol 1             12.0 (fast_cold)
+agree       34.3       four transistor runs, and model   10.2 (fast_cold)
+fullscale   17.8       four corners                      5.2 (fast_cold)
+idle        15.8       four corners                      4.5 (fast_cold)
+tone4k      7.8        tt                                7.8
 =========== ========== ================================= ===============
 
 agree's figure holds its transistor runs only. Everything else in CI (the
-tests, the build, the stock flow, the extraction, the model, the DC mismatch
-and AC benches, and the faults) took the remaining 31.6 min of CPU. The
-faults check took 150 s of wall time for ridgedrive's three faults and 10 s
-for the layout fault. testpin and agree, summed over their corners, exceed
-25 min, but no single run of either takes more than 10.2 min, and a single
-run is what sets the tail of CI on any number of cores. A rehearsal on two
-cores was not run. At 128.5 min of CPU it would need about 65 min of wall
-time at full use of both cores.
+tests, the build with both layouts and the reduced extraction, the stock
+flow, the extractions, DRC and LVS of both drawn cells, the model, the DC
+mismatch and AC benches, and the faults) took the remaining 38.1 min of CPU.
+The faults check took 138 s of wall time for ridgedrive's three faults, 12 s
+for rd_integrator's layout fault and 107 s for rd_leg_driver's. The profile
+of section 7 puts the drawn stages' cost a period at 7.5% to 9% over the
+schematic's by counts on the idle deck and unchanged on testpin. Yet testpin
+took 26% more CPU seconds than in the run of fbd198e, so the CPU seconds of
+this run also rose with its load, three configurations now running side by
+side. testpin and agree, summed over
+their corners, exceed 25 min, but no single run of either takes more than
+12.0 min, and a single run is what sets the tail of CI on any number of
+cores. A rehearsal on two cores was not run. At 153.5 min of CPU it would
+need about 77 min of wall time at full use of both cores.
+
+7. The drawn driver stage
+-------------------------
+
+Magic's capacitance extraction of rd_leg_driver holds 285 MOSFETs a leg, one
+a gate finger, against 14 in the schematic. The whole-circuit benches
+simulate it reduced by ``rdpex.reduce``, in which the fingers of each device
+that share all four nets are one instance, so the device count stays at 14 a
+leg and the equations at 3838. The extra cost comes from the extracted
+capacitances, which are larger than the schematic's estimates, and from the
+wider drain strips on OUT.
+
+``make profile`` at tt was run twice, on the split schematic (commit c04dea0,
+in a worktree) and on both stages drawn (307c66d, whose netlists cfc9fd8
+keeps). Each ran beside other
+simulations, so the CPU seconds are given only as seen. The counts a period
+are given in the table below.
+
+=================== ============ ============ ========== ========== ========
+Variant, tt         Netlist      Timepoints   Rejected   Iterations CPU (s)
+=================== ============ ============ ========== ========== ========
+xtrtol7 (idle)      schematic    310.0        21.5       1215       2.43
+xtrtol7 (idle)      drawn        333.2        31.8       1324       2.76
+testpin_trtol1      schematic    1185         292.4      4620       9.51
+testpin_trtol1      drawn        1192         288.9      4593       11.12
+=================== ============ ============ ========== ========== ========
+
+The idle deck, as CI runs it, takes 7.5% more timepoints and 9.0% more
+iterations a period with the drawn stages, and testpin at trtol 1 is
+unchanged within 0.6%, both within the 15% allowed. Magic's netlist without
+the reduction took 63 s to 67 s of transient time for ten periods of the
+driver cell alone, against 2.7 s to 4.3 s for the reduced netlist.

@@ -125,25 +125,23 @@ benches, and costs about 0.45 points of efficiency at slow_hot.
 ## 4. Results
 
 Every figure below comes from one run of `.ci/run` (`make check`, then
-`signoff run` on both configurations side by side) on a clean clone of commit
-fbd198e with an empty HOME and CI=true, alone on 8 cores. It took 23.3
-minutes of wall time and 128.5 minutes of CPU (user and system, by
-/usr/bin/time). The tests passed (264), and the run ended SIGNOFF PASS for
-`signoff/rd_integrator.toml` and SIGNOFF PASS for `signoff/ridgedrive.toml`.
-The whole-circuit runs took 96.9 minutes of CPU, summed over their run
-folders, and the longest whole-circuit run was agree's transistor run at
-fast_cold (10.2 minutes). An earlier clean-clone run of f66425a, whose
-idle and fullscale decks ran 7 us longer at fast_cold, gave every figure
-alike in 20.9 minutes and 119.6 minutes of CPU.
-The cost of the proof, its profile and its savings are in
-`doc/simulation_cost.rst`.
+`signoff run` on the three configurations side by side) on a clean clone of
+commit cfc9fd8 with an empty HOME and CI=true, alone on 8 cores. It took 26.0
+minutes of wall time and 153.5 minutes of CPU (user and system, by
+/usr/bin/time). The tests passed (299), and the run ended SIGNOFF PASS for
+`signoff/rd_integrator.toml`, `signoff/rd_leg_driver.toml` and
+`signoff/ridgedrive.toml`. The whole-circuit runs took 115.4 minutes of CPU,
+summed over their run folders, and the longest whole-circuit run was testpin
+at fast_cold (12.0 minutes). The cost of the proof, its profile and its
+savings are in `doc/simulation_cost.rst`.
 
 The netlist column says what was simulated. "Extracted" rows ran the whole
-circuit, or the row bench, on the capacitance extraction of the drawn
-rd_integrator and on the schematics of the other blocks with estimated wire
-loads and junction areas, so signoff prints them as met on the schematic. In
-every whole-circuit bench the sequencer's pin cells are the kit's transistors
-and the flow's gate-level netlist runs between them in Icarus (section 2).
+circuit, or the row bench, on the capacitance extractions of the drawn
+rd_integrator and rd_leg_driver (the latter with its fingers merged, section
+3.2) and on the schematics of the other blocks with estimated wire loads and
+junction areas, so signoff prints them as met on the schematic. In every
+whole-circuit bench the sequencer's pin cells are the kit's transistors and
+the flow's gate-level netlist runs between them in Icarus (section 2).
 "Model" rows take their parameters from block benches of the transistors at
 the same corner.
 
@@ -152,85 +150,110 @@ The table gives the worst figure of each row over the four locked corners
 
 | Row | Limit | Worst figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| bridge_offset_mean | within 25 mV | -0.082 mV (-0.082 to 0.030) | tt | idle | extracted |
+| bridge_offset_mean | within 25 mV | -0.080 mV (-0.080 to 0.030) | tt | idle | extracted |
 | bridge_offset_sigma | 8.333 mV max | 2.80 mV (30 samples, 2.71 to 2.80) | slow_hot | offset_mc | extracted |
 | bridge offset, mean + 3 sigma | 25 mV max | 8.47 mV | goal | idle, offset_mc | extracted |
-| test_pin_error_mean | within 5 mV | 0.214 mV (0.029 to 0.214) | fast_cold | testpin | extracted |
+| test_pin_error_mean | within 5 mV | 0.213 mV (0.033 to 0.213) | fast_cold | testpin | extracted |
 | test_pin_error_sigma | 1.667 mV max | 0.64 mV (30 samples, 0.60 to 0.64) | fast_cold | testpin_mc | schematic |
 | test pin, mean + 3 sigma | 5 mV max | 2.14 mV | goal | testpin, testpin_mc | extracted, schematic |
-| thd | 1% max | 0.066% (0.038 to 0.066) | fast_cold | thd | model |
-| thd_stretch | 0.1% max | 0.066% | fast_cold | thd | model |
-| enable_pop (stretch) | 20 mV max | 13.1 mV (9.6 to 13.1; 0 mV at zero offsets) | slow_hot | pop | model |
-| efficiency | 80% min | 95.00% | slow_hot | fullscale | extracted |
-| quiescent_current | 250 uA max | 136.8 uA | tt | idle | extracted |
+| thd | 1% max | 0.067% (0.040 to 0.067) | fast_cold | thd | model |
+| thd_stretch | 0.1% max | 0.067% | fast_cold | thd | model |
+| enable_pop (stretch) | 20 mV max | 13.3 mV (9.8 to 13.3; 0 mV at zero offsets) | slow_hot | pop | model |
+| efficiency | 80% min | 94.97% | slow_hot | fullscale | extracted |
+| quiescent_current | 250 uA max | 138.7 uA | tt | idle | extracted |
 | loop_phase_margin | 45 deg min | 73.2 deg (73.2 to 78.0) | fast_cold | loop_ac | extracted |
-| model_agreement | within 0.3 dB | -0.018 dB (-0.018 to -0.002) | slow_cold | agree | model and extracted |
-| model_thd_ratio (project row) | 0.5 to 2 | 0.813 (0.813 to 0.962) | fast_cold | agree | model and extracted |
+| model_agreement | within 0.3 dB | -0.018 dB (-0.018 to -0.000) | slow_cold | agree | model and extracted |
+| model_thd_ratio (project row) | 0.5 to 2 | 0.911 (0.911 to 0.961) | tt | agree | model and extracted |
 | main_gain_typical | 11.79 dB to 12.29 dB | 11.959 dB | tt | tone4k | extracted |
-| main_gain | 3.8 to 4.2 | 3.900 (3.900 to 4.012) | fast_cold | fullscale | extracted |
+| main_gain | 3.8 to 4.2 | 3.899 (3.899 to 4.013) | fast_cold | fullscale | extracted |
 | cmfb_phase_margin | 45 deg min | 69.1 deg (69.1 to 73.5) | fast_cold | cmfb_ac | extracted |
 | sense_phase_margin | 45 deg min | 101.7 deg (101.7 to 113.7) | fast_cold | sense_ac | schematic |
-| startup | 200 us max | 58.4 us (51.1 to 58.4) | slow_cold | idle | extracted |
+| startup | 200 us max | 58.4 us (53.4 to 58.4) | slow_cold | idle | extracted |
 | logic_bench_failures, logic_bench_checks | 0 failures, 1 check min | 0 of 87 | no corners | seq_bench | RTL and model |
 | logic_reset | 0 max | 0 unknown outputs | no corners | seq_reset | RTL |
 | logic_route | 0 max | 0 | flow | seq_flow | flow |
 | logic_slack_slow, logic_slack_fast | 0 ns min | 0.586 ns, 0.111 ns (hold) | flow | seq_flow | flow |
 | sequencer_mismatches (project row) | 0 max | 0 in 165 periods at each corner | all four | sequencer | pin cells and gate-level netlist |
 | cmfb_phase_margin_drawn | 45 deg min | 69.1 deg (69.1 to 73.5) | fast_cold | core_cmfb_ac | extracted |
+| driver_path_resistance_drawn | 6.0 ohm max | 5.85 ohm (3.91 to 5.85) | slow_hot | core_leg_driver | extracted with wire resistance |
 
 agree printed the model's and the transistors' THD at 4 kHz and 70% of full
-scale as 0.223% and 0.241% at tt, 0.212% and 0.221% at slow_hot, 0.229% and
-0.238% at slow_cold, and 0.220% and 0.271% at fast_cold. At tt BEN rose
-33.2 us after EN and MUTE fell 52.7 us after it on commit 0169de0 (datasheet,
-section 6).
+scale as 0.223% and 0.244% at tt, 0.212% and 0.220% at slow_hot, 0.232% and
+0.251% at slow_cold, and 0.223% and 0.237% at fast_cold. The efficiency above
+is simulated on the capacitance extraction of the driver stage; its wire and
+contact resistance (1.02 ohm on the path at slow_hot, section 3.2) would take
+it to about 94.5%.
 
-The table below compares each row's figure at tt and at its worst corner
-with the clean-clone run of 0169de0 before this change. Between the two runs
-the PWM comparators were sized for matching (`doc/comparator_offset.rst`),
-the whole-circuit decks other than testpin moved to trtol 7 with shorter
-runs, testpin moved to one forced case a corner with its filter held until
-BEN, and the tone gain came to be read on the carrier period's average of
-both signals (11.985 dB of the earlier tt record reads 11.959 dB that way).
+The split of rd_bridge_leg into rd_leg_control and rd_leg_driver was checked
+at tt before the driver stage was drawn. The split netlist gives the figures
+of the unsplit one exactly once the six wire loads of the driver chain are
+referred to PVSS, as the new cell must, and that change of reference alone
+moved the figures as the next table shows (runs of 9af28c3, of 9af28c3 with
+the loads on PVSS, and of the split c04dea0, all with `signoff sim` at tt).
 
-| Row | Before, tt | After, tt | Before, worst | After, worst |
+| Row at tt | Before the split | Loads on PVSS | Split |
+|---|---|---|---|
+| bridge_offset_mean | -0.0824 mV | 0.0296 mV | 0.0296 mV |
+| quiescent_current | 136.77 uA | 137.20 uA | 137.20 uA |
+| startup | 56.14 us | 56.18 us | 56.18 us |
+| test_pin_error_mean | 0.1057 mV | | 0.1143 mV |
+| efficiency | 95.082% | | 95.076% |
+| main_gain | 3.9662 | | 3.9647 |
+| main_gain_typical | 11.959 dB (CI of fbd198e) | | 11.9589 dB |
+| loop_phase_margin | 75.7 deg (CI of fbd198e) | | 75.7 deg |
+| thd | 0.059% (CI of fbd198e) | | 0.0589% |
+| enable_pop | 11.66 mV (CI of fbd198e) | | 11.657 mV |
+| model_agreement | -0.006 dB (CI of fbd198e) | | -0.0056 dB |
+| model_thd_ratio | 0.925 (CI of fbd198e) | | 0.932 |
+
+The bridge offset moved by 0.11 mV, the size of the 0.10 mV by which
+doubling the run moved it at slow_cold (`doc/simulation_cost.rst`, section
+5), and the quiescent current by 0.3%. The other rows moved by at most
+0.009 mV (test pin), 0.04% (gains) and 0.007 (THD ratio).
+
+The next table compares, at each corner, the split schematic of the leg
+(c04dea0, with its estimated wire loads) against both driver stages drawn
+(cfc9fd8, the CI run above). Efficiency, quiescent current and offset come
+from fullscale and idle (the schematic's tt runs from the split check above,
+its other corners from `signoff sim` in a worktree); the dead times from
+blk_bridge_leg on two legs at idle, from one switch gate passing 0.4 V from
+its rail to the other gate passing the same level.
+
+| Corner | Efficiency | Quiescent current | Bridge offset | Dead time, rise / fall |
 |---|---|---|---|---|
-| bridge_offset_mean | 0.003 mV | -0.082 mV | 0.003 mV (tt) | -0.082 mV (tt) |
-| bridge_offset_sigma | 2.755 mV | 2.755 mV | 2.80 mV (slow_hot) | 2.80 mV (slow_hot) |
-| test_pin_error_mean | 0.130 mV | 0.106 mV | 0.254 mV (fast_cold) | 0.214 mV (fast_cold) |
-| test_pin_error_sigma | 0.62 mV | 0.62 mV | 0.64 mV (fast_cold) | 0.64 mV (fast_cold) |
-| thd | 0.059% | 0.059% | 0.066% (fast_cold) | 0.066% (fast_cold) |
-| enable_pop | 25.7 mV | 11.7 mV | 29.6 mV (slow_hot) | 13.1 mV (slow_hot) |
-| efficiency | | | 95.25% (slow_hot) | 95.00% (slow_hot) |
-| quiescent_current | 117.9 uA | 136.8 uA | 117.9 uA (tt) | 136.8 uA (tt) |
-| loop_phase_margin | 76.0 deg | 75.7 deg | 73.6 deg (fast_cold) | 73.2 deg (fast_cold) |
-| model_agreement | -0.023 dB | -0.006 dB | -0.059 dB (slow_cold) | -0.018 dB (slow_cold) |
-| model_thd_ratio | 1.03 | 0.925 | 1.009 (slow_cold) | 0.813 (fast_cold) |
-| main_gain_typical | 11.985 dB | 11.959 dB | 11.985 dB (tt) | 11.959 dB (tt) |
-| main_gain | 3.967 | 3.966 | 3.900 (fast_cold) | 3.900 (fast_cold) |
-| cmfb_phase_margin | 70.8 deg | 70.8 deg | 69.1 deg (fast_cold) | 69.1 deg (fast_cold) |
-| sense_phase_margin | 106.7 deg | 106.7 deg | 101.7 deg (fast_cold) | 101.7 deg (fast_cold) |
-| startup | 55.2 us | 56.1 us | 57.3 us (slow_cold) | 58.4 us (slow_cold) |
-| sequencer_mismatches | 0 | 0 | 0 | 0 |
-| cmfb_phase_margin_drawn | 70.8 deg | 70.8 deg | 69.1 deg (fast_cold) | 69.1 deg (fast_cold) |
+| tt | 95.076% / 95.032% | 137.20 / 138.67 uA | 0.030 / -0.080 mV | 4.98 / 5.47 ns, 5.34 / 5.60 ns |
+| slow_hot | 94.989% / 94.971% | 130.73 / 132.40 uA | -0.029 / 0.000 mV | 7.87 / 7.84 ns, 7.19 / 7.22 ns |
+| slow_cold | 94.993% / 94.959% | 126.25 / 127.04 uA | -0.037 / 0.030 mV | 7.84 / 6.88 ns, 7.85 / 7.16 ns |
+| fast_cold | 94.868% / 94.822% | 147.07 / 148.21 uA | 0.040 / 0.001 mV | 3.95 / 4.62 ns, 3.87 / 4.06 ns |
+
+The wider drain strips of the drawn switches add 0.8 uA to 1.7 uA of
+quiescent current (their charge on OUT at every in-phase edge), and the efficiency
+moves by less than 0.05 points on the capacitance extraction. In the dead
+time OUT passes PVSS by 648 mV to 663 mV and PVDD by 666 mV to 746 mV on the
+extraction (blk_bridge_leg at full scale, slow_cold the largest), against
+642 mV to 660 mV and 654 mV to 732 mV on the schematic. The outer n-tap ring
+round the NMOS array and the outer p-tap ring round the PMOS array collect
+what the body diodes inject (`doc/rd_leg_driver_layout.rst`, section 6).
 
 The bridge offset row is the defining figure. Its mean plus three sigma at
-each corner, on the extracted integrator, is given below with its margin to
-the 25 mV row.
+each corner, with both drawn cells extracted, is given below with its margin
+to the 25 mV row.
 
 | Corner | Mean (mV) | Sigma (mV) | Mean + 3 sigma (mV) | Margin (mV) |
 |---|---|---|---|---|
-| tt | -0.0824 | 2.755 | 8.35 | 16.7 |
-| slow_hot | -0.0001 | 2.796 | 8.39 | 16.6 |
+| tt | -0.0796 | 2.755 | 8.34 | 16.7 |
+| slow_hot | 0.0002 | 2.796 | 8.39 | 16.6 |
 | slow_cold | 0.0295 | 2.777 | 8.36 | 16.6 |
-| fast_cold | 0.0002 | 2.709 | 8.13 | 16.9 |
+| fast_cold | 0.0005 | 2.709 | 8.13 | 16.9 |
 
-The drawn block passes Magic's DRC and the kit's KLayout deck with no error
-and matches its schematic in netgen in the same run. All four planted faults
-are caught: the layout fault (the CMFB bypass capacitors returned to VSS)
-fails LVS, the rd_sense fault (its feedback-arm capacitor returned to VSS)
-fails sense_phase_margin, the rd_bridge_leg fault (dead-time capacitors drawn
-90 um for 9 um) fails thd, and the sequencer fault (BEN left out of the reset)
-fails logic_reset.
+Both drawn blocks pass Magic's DRC and the kit's KLayout deck with no error
+and match their schematics in netgen in the same run. All five planted faults
+are caught: the rd_integrator layout fault (the CMFB bypass capacitors
+returned to VSS) fails LVS, the rd_leg_driver layout fault (one licon column
+on the switch fingers) fails driver_path_resistance_drawn, the rd_sense fault
+(its feedback-arm capacitor returned to VSS) fails sense_phase_margin, the
+rd_leg_control fault (dead-time capacitors drawn 90 um for 9 um) fails thd,
+and the sequencer fault (BEN left out of the reset) fails logic_reset.
 
 The pending list holds the flow's transistor netlist of the sequencer in the
 whole-circuit benches (they run its gate-level netlist in Icarus between its
@@ -238,14 +261,12 @@ pin cells on transistors). The integrator output common mode still moves
 11.3 mV to 17.6 mV at an in-phase bridge edge against the plan's 5 mV target
 (cm_step_mv of idle); the model shows that removing the step would raise THD
 at 4 kHz from 0.22% to 0.33% (distortion document), so that target is no
-longer pursued. The drawn driver stage (the split of rd_bridge_leg and the
-layout of rd_leg_driver) is not built yet, and its locked limits are copied
-but included by no configuration.
+longer pursued.
 
 The crossings of the specification's ranges, the whole-circuit mismatch runs
 and the power-up and bias-loss records are in `doc/crossings.rst`, with
-their commands. They ran on the first comparator and at trtol 1, and were not
-rerun after this change.
+their commands. They ran on the first comparator, on the undrawn bridge leg
+and at trtol 1, and were not rerun since.
 
 ## 5. Set-up and use
 
