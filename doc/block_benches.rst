@@ -114,7 +114,11 @@ slow_cold   7.8 / 7.2      9.2 / 9.5     4.4 uA           96.9%        663 mV   
 fast_cold   3.9 / 4.1      4.4 / 5.3     6.4 uA           97.9%        650 mV          673 mV
 =========== ============== ============= ================ ============ =============== ===============
 
-blk_bridge_leg_edge was not rerun on the drawn stage.
+On the same netlists blk_bridge_leg_edge passes the 90 ns pulses within
+1.2 ns of their width at every corner and takes OUT low within 11.3 ns of BEN
+falling (slow_cold). The smaller of the two switches' gate drives never
+exceeds 171 mV (fast_cold), far below their thresholds, so the switches never
+conduct together.
 
 5. rd_sense
 -----------

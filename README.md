@@ -234,6 +234,9 @@ extraction (blk_bridge_leg at full scale, slow_cold the largest), against
 642 mV to 660 mV and 654 mV to 732 mV on the schematic. The outer n-tap ring
 round the NMOS array and the outer p-tap ring round the PMOS array collect
 what the body diodes inject (`doc/rd_leg_driver_layout.rst`, section 6).
+The receiver current between EN and the first window (pop_mv of idle, times
+200 ohm) reads 0.001 mV to 1.78 mV on the drawn stages and 0.002 mV to
+1.09 mV on the schematic, both far below the 20 mV of the enable pop row.
 
 The bridge offset row is the defining figure. Its mean plus three sigma at
 each corner, with both drawn cells extracted, is given below with its margin
