@@ -274,10 +274,14 @@ mismatch and AC benches, and the faults) took the remaining 38.1 min of CPU.
 The faults check took 138 s of wall time for ridgedrive's three faults, 12 s
 for rd_integrator's layout fault and 107 s for rd_leg_driver's. The profile
 of section 7 puts the drawn stages' cost a period at 7.5% to 9% over the
-schematic's by counts on the idle deck and unchanged on testpin. Yet testpin
-took 26% more CPU seconds than in the run of fbd198e, so the CPU seconds of
-this run also rose with its load, three configurations now running side by
-side. testpin and agree, summed over
+schematic's by counts on the idle deck and unchanged on testpin. A second
+clean-clone run, of cde244f, whose commits after cfc9fd8 change documents
+only, gave every row figure identical in 20.8 min of wall time and 122.5 min
+of CPU, with 88.0 min in whole-circuit runs (testpin 29.2, agree 25.5,
+fullscale 14.5, idle 12.8, tone4k 6.0) and a longest run of 8.4 min (testpin
+at fast_cold). The CPU seconds of two runs of the same netlists thus differ
+by a quarter, and the first run's figures are the ones held against the
+budgets. testpin and agree, summed over
 their corners, exceed 25 min, but no single run of either takes more than
 12.0 min, and a single run is what sets the tail of CI on any number of
 cores. A rehearsal on two cores was not run. At 153.5 min of CPU it would

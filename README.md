@@ -132,8 +132,10 @@ minutes of wall time and 153.5 minutes of CPU (user and system, by
 `signoff/rd_integrator.toml`, `signoff/rd_leg_driver.toml` and
 `signoff/ridgedrive.toml`. The whole-circuit runs took 115.4 minutes of CPU,
 summed over their run folders, and the longest whole-circuit run was testpin
-at fast_cold (12.0 minutes). The cost of the proof, its profile and its
-savings are in `doc/simulation_cost.rst`.
+at fast_cold (12.0 minutes). A second clean-clone run, of cde244f (later
+commits change documents only), gave every row figure identical in 20.8
+minutes of wall time and 122.5 minutes of CPU. The cost of the proof, its
+profile and its savings are in `doc/simulation_cost.rst`.
 
 The netlist column says what was simulated. "Extracted" rows ran the whole
 circuit, or the row bench, on the capacitance extractions of the drawn
