@@ -67,7 +67,7 @@ def case_deck(template, header, netlist, sign, common_mode, offset):
                                "'.param force_sign=... bridge_cm=... bridge_offset=...' line")
     text = CASE_LINE.sub(f".param force_sign={sign} bridge_cm={common_mode:.4f} "
                          f"bridge_offset={offset * 1e3:.2f}m", template)
-    return with_includes(text.replace("$ROOT", str(ROOT)), header, netlist)
+    return with_includes(text, header, netlist)
 
 
 def check_start(lines, sign, common_mode, offset):

@@ -119,7 +119,7 @@ def main(argv):
             if not os.environ.get(name):
                 raise MeasurementError(f"{name} is not set")
         folder = Path(os.environ["SIGNOFF_DIR"])
-        text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
         text = longer_deck(text)
         # the pin file includes the top level through $ROOT, which ngspice
         # reads from the environment

@@ -228,7 +228,7 @@ def main():
             if name not in VARIANTS:
                 raise MeasurementError(f"no variant {name}")
             deck, step, control, schematic = VARIANTS[name]
-            template = (ROOT / "benches" / f"{deck}.sp").read_text().replace("$ROOT", str(ROOT))
+            template = (ROOT / "benches" / f"{deck}.sp").read_text()
             for label, stop in (("short", SHORT), ("long", LONG)):
                 text = variant_deck(template, step, f"{stop * 1e6:g}u", control)
                 text = with_includes(text, header,

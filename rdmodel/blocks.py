@@ -167,16 +167,15 @@ def run_deck(text, folder, name):
 
 
 def with_includes(text, header, netlist):
-    """A deck's text with the header and netlist included after its title."""
-    lines = text.splitlines()
+    """A deck's text with the header and netlist included after its title, and
+    $ROOT spelled out, since command benches run without it."""
+    lines = text.replace("$ROOT", str(ROOT)).splitlines()
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
 def block_deck(relative, header, netlist):
-    """A block bench of the project with the header and netlist included after
-    its title, and $ROOT spelled out, since command benches run without it."""
-    text = (ROOT / relative).read_text().replace("$ROOT", str(ROOT))
-    return with_includes(text, header, netlist)
+    """A block bench of the project with the header and netlist included after its title."""
+    return with_includes((ROOT / relative).read_text(), header, netlist)
 
 
 def run_block(key, folder, header, netlist):

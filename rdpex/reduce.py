@@ -292,23 +292,6 @@ def reduced(netlist):
     return dataclasses.replace(netlist, fingers=merge(netlist.fingers))
 
 
-def totals(netlist):
-    """Sums that merging must keep: per net, per model and per group of fingers."""
-    sums = defaultdict(float)
-    for one in netlist.fingers:
-        key = one.model.lower()
-        sums["ad+as", key, one.drain] += one.ad
-        sums["ad+as", key, one.source] += one.as_
-        sums["pd+ps", key, one.drain] += one.pd
-        sums["pd+ps", key, one.source] += one.ps
-        sums["w", one.group] += one.width
-        sums["nf", one.group] += one.count
-    for one in netlist.capacitors:
-        for node in one.nodes:
-            sums["c", node] += one.farads
-    return dict(sums)
-
-
 # ------------------------------------------------------------------------------
 # Writing
 # ------------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 import math
 import re
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import pytest
@@ -83,13 +84,30 @@ def test_m_counts_as_that_many_fingers(tmp_path):
     assert sizes(pmos) == pytest.approx((50, 5, 8.7, 8.7, 61.74, 61.74))
 
 
+def totals(netlist):
+    """Sums that merging must keep: per net, per model and per group of fingers."""
+    sums = defaultdict(float)
+    for one in netlist.fingers:
+        key = one.model.lower()
+        sums["ad+as", key, one.drain] += one.ad
+        sums["ad+as", key, one.source] += one.as_
+        sums["pd+ps", key, one.drain] += one.pd
+        sums["pd+ps", key, one.source] += one.ps
+        sums["w", one.group] += one.width
+        sums["nf", one.group] += one.count
+    for one in netlist.capacitors:
+        for node in one.nodes:
+            sums["c", node] += one.farads
+    return dict(sums)
+
+
 def test_sums_per_net_and_group_survive_reduction(tmp_path):
     for source in (SWITCH, APART, RAW):
         full = reduce.read(source)
         target = tmp_path / source.name
         assert reduce.main([str(source), str(target)]) == 0
         again = reduce.read(target)
-        before, after = reduce.totals(full), reduce.totals(again)
+        before, after = totals(full), totals(again)
         assert before.keys() == after.keys()
         for key, value in before.items():
             assert math.isclose(after[key], value, rel_tol=1e-9, abs_tol=1e-15), key

@@ -31,7 +31,7 @@ def whole_circuit_deck(header, netlist, bench="benches/tone4k.sp"):
             lines.extend(pins.splitlines())
         else:
             lines.append(line)
-    return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def run_transistors(folder, header, netlist, vdd):
