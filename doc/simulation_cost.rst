@@ -279,7 +279,10 @@ clean-clone run, of cde244f, whose commits after cfc9fd8 change documents
 only, gave every row figure identical in 20.8 min of wall time and 122.5 min
 of CPU, with 88.0 min in whole-circuit runs (testpin 29.2, agree 25.5,
 fullscale 14.5, idle 12.8, tone4k 6.0) and a longest run of 8.4 min (testpin
-at fast_cold). The CPU seconds of two runs of the same netlists thus differ
+at fast_cold). A third, of 3d94f88, whose change moves the spelling of $ROOT
+in the command benches into one function, gave them identical again in
+21.6 min and 127.9 min of CPU (whole-circuit 93.2 min, longest run 9.0 min).
+The CPU seconds of two runs of the same netlists thus differ
 by a quarter, and the first run's figures are the ones held against the
 budgets. testpin and agree, summed over
 their corners, exceed 25 min, but no single run of either takes more than

@@ -134,7 +134,9 @@ minutes of wall time and 153.5 minutes of CPU (user and system, by
 summed over their run folders, and the longest whole-circuit run was testpin
 at fast_cold (12.0 minutes). A second clean-clone run, of cde244f (later
 commits change documents only), gave every row figure identical in 20.8
-minutes of wall time and 122.5 minutes of CPU. The cost of the proof, its
+minutes of wall time and 122.5 minutes of CPU, and a third, of 3d94f88
+(which spells out $ROOT in one shared function), again in 21.6 minutes and
+127.9 minutes of CPU. The cost of the proof, its
 profile and its savings are in `doc/simulation_cost.rst`.
 
 The netlist column says what was simulated. "Extracted" rows ran the whole
