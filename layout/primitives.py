@@ -279,6 +279,48 @@ def wire(cell, layer, x0, y0, x1, y1, width):
 
 
 # ==============================================================================
+# Resistor and MIM units
+# ==============================================================================
+def resistor_unit(cell, x, y, width, length):
+    """res_high_po unit centred at (x, y), heads up and down; returns the head met1 boxes."""
+    half = length / 2
+    end  = half + 2.08
+    rect(cell, POLY, x - width / 2, y - end, x + width / 2, y + end)
+    rect(cell, PRES, x - width / 2, y - half, x + width / 2, y + half)
+    rect(cell, NPC,  x - width / 2 - 0.095, y - end - 0.095, x + width / 2 + 0.095, y + end + 0.095)
+    grow = max(0.2, (1.27 - width) / 2)
+    rect(cell, RPM, x - width / 2 - grow, y - end - 0.2, x + width / 2 + grow, y + end + 0.2)
+
+    slots = 1 if width < 1.0 else 2
+    mcons = int((width - 0.29) / 0.36 + 1e-6) + 1
+    heads = []
+    for sign in (1, -1):
+        inner = y + sign * half
+        outer = y + sign * (half + 2.0)
+        for i in range(slots):
+            xs = x + (i - (slots - 1) / 2) * 0.71
+            rect(cell, LICON, xs - 0.095, inner, xs + 0.095, outer)
+        rect(cell, LI, x - width / 2, inner - sign * 0.08, x + width / 2, y + sign * end)
+        for i in range(mcons):
+            xm = x + (i - (mcons - 1) / 2) * 0.36
+            for j in range(6):
+                ym = inner + sign * (0.095 + 0.36 * j)
+                rect(cell, MCON, xm - 0.085, ym - 0.085, xm + 0.085, ym + 0.085)
+        heads.append(rect(cell, MET1, x - width / 2 + 0.05, inner - sign * 0.055,
+                          x + width / 2 - 0.05, y + sign * (half + 2.05)))
+    return heads
+
+
+def mim_unit(cell, x, y, side, pitch=0.8):
+    """cap_mim_m3_1 unit centred at (x, y); met3 bottom plate, met4 top plate."""
+    half = side / 2
+    rect(cell, CAPM, x - half, y - half, x + half, y + half)
+    rect(cell, MET3, x - half - 0.2, y - half - 0.2, x + half + 0.2, y + half + 0.2)
+    rect(cell, MET4, x - half + 0.2, y - half + 0.2, x + half - 0.2, y + half - 0.2)
+    cuts(cell, VIA3, x - half + 0.4, y - half + 0.4, x + half - 0.4, y + half - 0.4, 0.2, pitch)
+
+
+# ==============================================================================
 # Command line
 # ==============================================================================
 def write_cell(name, draw):
