@@ -26,8 +26,10 @@ build/sizing/gmid.csv: sizing/gmid.py sizing/kit.py
 layout: build/layout/rd_integrator.gds build/layout/rd_leg_driver.gds \
         build/layout/rd_leg_driver.reduced.spice
 
-build/layout/%.gds: layout/%.py layout/primitives.py | setup
-	$(PYTHON) $< --out $@
+# Each script writes the cell's GDS and its LEF abstract from the same geometry;
+# the LEF takes its pin names from the schematic's .subckt line
+build/layout/%.gds build/layout/%.lef: layout/%.py layout/primitives.py cells/%.spice | setup
+	$(PYTHON) $< --out build/layout/$*.gds --lef build/layout/$*.lef
 
 # The whole-circuit benches simulate rd_leg_driver's capacitance extraction with
 # the fingers of each device merged; pex set empty makes signoff extract write

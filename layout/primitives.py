@@ -321,15 +321,115 @@ def mim_unit(cell, x, y, side, pitch=0.8):
 
 
 # ==============================================================================
+# LEF abstract
+# ==============================================================================
+# Routing layers of the kit's technology LEF and the GDS layer of each
+LEF_LAYERS = {"li1": LI, "met1": MET1, "met2": MET2, "met3": MET3, "met4": MET4, "met5": MET5}
+POWER_PORTS = {"VDD": "POWER", "PVDD": "POWER", "VSS": "GROUND", "PVSS": "GROUND"}
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+
+def subckt_ports(name, folder=CELLS):
+    """Port names of the cell's .subckt line in its schematic, continuations joined."""
+    text = (folder / f"{name}.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        if lines and line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise SystemExit(f"{folder / (name + '.spice')}: no .subckt line for {name}")
+
+
+def abstract(cell, ports):
+    """Pin and obstruction rectangles of a flat cell, by layer name.
+
+    A pin is every rectangle of a metal that lies inside the merged shape under
+    one of the port's labels on that metal; every other rectangle of the
+    routing layers is an obstruction. Returns (pins, obstructions), pins as
+    {port: [(layer, box)]} and obstructions as [(layer, box)]."""
+    by_layer = {}
+    for polygon in cell.polygons:
+        for layer_name, (layer, datatype) in LEF_LAYERS.items():
+            if polygon.layer == layer and polygon.datatype == datatype:
+                by_layer.setdefault(layer_name, []).append(polygon)
+    pins = {port: [] for port in ports}
+    obstructions = []
+    for layer_name, polygons in by_layer.items():
+        layer, _ = LEF_LAYERS[layer_name]
+        merged = gdstk.boolean(polygons, [], "or", layer=layer)
+        owner = {}
+        for text in cell.labels:
+            if text.layer != layer or text.texttype != LABEL_TYPE or text.text not in pins:
+                continue
+            for index, shape in enumerate(merged):
+                if shape.contain(text.origin):
+                    if owner.get(index, text.text) != text.text:
+                        raise SystemExit(f"ports {owner[index]} and {text.text} share one "
+                                         f"{layer_name} shape")
+                    owner[index] = text.text
+        for polygon in polygons:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if len(polygon.points) != 4 or abs(polygon.area() - (x1 - x0) * (y1 - y0)) > 1e-6:
+                raise SystemExit(f"a {layer_name} shape at ({x0}, {y0}) is not a rectangle")
+            middle = ((x0 + x1) / 2, (y0 + y1) / 2)
+            port = next((owner[i] for i in owner if merged[i].contain(middle)), None)
+            box = (layer_name, (x0, y0, x1, y1))
+            (pins[port] if port else obstructions).append(box)
+    for port, shapes in pins.items():
+        if not shapes:
+            raise SystemExit(f"port {port} has no label on a metal shape")
+    return pins, obstructions
+
+
+def write_lef(cell, path, ports):
+    """LEF abstract of a flat cell: its bounding box, a pin for each port and
+    the rest of its routing metal as obstructions, in the layout's own
+    coordinates with the origin at the lower left corner."""
+    pins, obstructions = abstract(cell, ports)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+
+    def rects(shapes, indent):
+        lines, current = [], None
+        for layer_name, (a, b, c, d) in sorted(shapes):
+            if layer_name != current:
+                lines.append(f"{indent}LAYER {layer_name} ;")
+                current = layer_name
+            lines.append(f"{indent}  RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;")
+        return lines
+
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {cell.name}", "  CLASS BLOCK ;", f"  FOREIGN {cell.name} ;",
+             f"  ORIGIN {-x0:.3f} {-y0:.3f} ;", f"  SIZE {x1 - x0:.3f} BY {y1 - y0:.3f} ;"]
+    for port in ports:
+        lines += [f"  PIN {port}", "    DIRECTION INOUT ;",
+                  f"    USE {POWER_PORTS.get(port, 'SIGNAL')} ;", "    PORT"]
+        lines += rects(pins[port], "      ")
+        lines += ["    END", f"  END {port}"]
+    lines += ["  OBS"] + rects(obstructions, "    ") + ["  END", f"END {cell.name}", "",
+                                                       "END LIBRARY", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+# ==============================================================================
 # Command line
 # ==============================================================================
 def write_cell(name, draw):
-    """Draw one cell into the GDS file named by --out, flattened alone."""
+    """Draw one cell into the GDS file named by --out, flattened alone, and its
+    LEF abstract into --lef if given."""
     parser = argparse.ArgumentParser(description=f"Draw {name}")
     parser.add_argument("--out", required=True, help="GDS file to write")
+    parser.add_argument("--lef", help="LEF abstract to write")
     args = parser.parse_args()
     top = draw(gdstk.Library(name, unit=1e-6, precision=1e-9))
     out = gdstk.Library(name, unit=1e-6, precision=1e-9)
     out.add(top)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     out.write_gds(args.out)
+    if args.lef:
+        flat = top.copy(name).flatten()
+        write_lef(flat, args.lef, subckt_ports(name))
