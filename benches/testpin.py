@@ -13,14 +13,13 @@ picks, then measures it with rdmeas.post testpin.
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rdmeas import post  # noqa: E402
-from rdmeas.runlog import DEAD_LOGIC  # noqa: E402
+from rdmeas.runlog import run_ngspice  # noqa: E402
 from rdmeas.waveform import MeasurementError  # noqa: E402
 from rdmodel.blocks import with_includes  # noqa: E402
 
@@ -43,11 +42,6 @@ CORNERS = {
 COMMON_MODE_LIMIT = 5e-3
 OFFSET_LIMIT = 0.5e-3
 CASES = {1: "pos", -1: "neg"}
-
-# ngspice goes on after these, so a run that printed one is a failed run
-BAD_LINE = re.compile(r"(^|\s)(Error|ERROR|error):|Message: Warning|can not be reused|"
-                      r"[Tt]imestep too small|singular matrix")
-
 
 def corner_case(corner):
     """Sign of the forced offset and bridge mean at a corner; an unknown corner fails."""
@@ -87,13 +81,6 @@ def check_start(lines, sign, common_mode, offset):
                                f"filter started off its value")
 
 
-def check_log(text, case):
-    """Raise on a log line that reports a failed or partial run."""
-    for line in text.splitlines():
-        if BAD_LINE.search(line) or DEAD_LOGIC.search(line):
-            raise MeasurementError(f"ngspice on the {case} case: {line.strip()}")
-
-
 def run_case(folder, header, netlist, sign, common_mode, offset):
     """Run the case; its wave.dat and run.log end up as wave_CASE.dat and run_case.log."""
     case = CASES[sign]
@@ -101,20 +88,11 @@ def run_case(folder, header, netlist, sign, common_mode, offset):
     sub.mkdir(parents=True, exist_ok=True)
     (sub / "run.sp").write_text(case_deck(DECK.read_text(), header, netlist, sign, common_mode,
                                                offset))
-
-    # the pin file includes the top level through $ROOT, which ngspice reads
-    # from the environment
-    with open(sub / "run.log", "w") as log:
-        try:
-            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=sub, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=MINUTES * 60,
-                                  env={**os.environ, "ROOT": str(ROOT)}).returncode
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"ngspice on the {case} case ran past {MINUTES} min") from None
-    shutil.copyfile(sub / "run.log", folder / "run_case.log")
-    if code != 0:
-        raise MeasurementError(f"ngspice on the {case} case exited {code}, see {sub / 'run.log'}")
-    check_log((sub / "run.log").read_text(errors="replace"), case)
+    try:
+        run_ngspice(sub, "run.sp", sub / "run.log", MINUTES)
+    finally:
+        if (sub / "run.log").is_file():
+            shutil.copyfile(sub / "run.log", folder / "run_case.log")
     wave = sub / "wave.dat"
     if not wave.is_file():
         raise MeasurementError(f"the {case} case wrote no wave.dat")
@@ -127,8 +105,6 @@ def main():
             if not os.environ.get(name):
                 raise MeasurementError(f"{name} is not set")
         sign, common_mode, offset = corner_case(os.environ.get("SIGNOFF_CORNER"))
-        if shutil.which("ngspice") is None:
-            raise MeasurementError("ngspice is not installed")
         folder = post.run_dir()
         vdd = post.supply_voltage()
         run_case(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], sign,

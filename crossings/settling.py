@@ -20,12 +20,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rdmeas import post, power, spectrum, window  # noqa: E402
 from rdmeas.waveform import MeasurementError, read_wrdata  # noqa: E402
-from rdmeas.runlog import check_log  # noqa: E402
 from rdmodel.blocks import run_deck, with_includes  # noqa: E402
 
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\d+(?:\.\d+)?)u\s*$", re.MULTILINE)
 TRAN_PARAM = re.compile(r"^tran\s+\S+\s+\$&(\w+)\s*$", re.MULTILINE)
 RLOAD = post.RLOAD
+
+# A run twice as long as its bench, as long as testpin at fast_cold and more
+RUN_MINUTES = 90
 
 
 def longer_deck(text, factor=2):
@@ -121,12 +123,8 @@ def main(argv):
         folder = Path(os.environ["SIGNOFF_DIR"])
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
         text = longer_deck(text)
-        # the pin file includes the top level through $ROOT, which ngspice
-        # reads from the environment
-        os.environ["ROOT"] = str(ROOT)
         run_deck(with_includes(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]),
-                 folder, "run_long")
-        check_log(folder / "run_long.log")
+                 folder, "run_long", minutes=RUN_MINUTES)
         lines = measure(bench, folder, float(os.environ["SIGNOFF_VDD"]))
     except (MeasurementError, OSError) as error:
         print(f"settling: {error}", file=sys.stderr)

@@ -10,7 +10,6 @@ the counts of periods 25 to 48 come out by difference. Prints one
 """
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rdmeas import window  # noqa: E402
-from rdmeas.runlog import check_log  # noqa: E402
+from rdmeas.runlog import run_ngspice  # noqa: E402
 from rdmeas.waveform import MeasurementError, read_wrdata  # noqa: E402
 from rdmodel.blocks import with_includes  # noqa: E402
 
@@ -126,15 +125,7 @@ def variant_deck(template, step, stop, control):
 def run_one(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        code = subprocess.run(
-            ["/usr/bin/time", "-f", "cpu_seconds %U %S", "ngspice", "-b", "run.sp"],
-            cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=MINUTES * 60,
-            env={**os.environ, "ROOT": str(ROOT)}).returncode
-    if code != 0:
-        raise MeasurementError(f"ngspice exited {code} in {folder}")
-    check_log(folder / "run.log")
-    return parse_counts((folder / "run.log").read_text(errors="replace"))
+    return parse_counts(run_ngspice(folder, "run.sp", folder / "run.log", MINUTES, cpu_time=True))
 
 
 # ------------------------------------------------------------------------------
@@ -263,7 +254,7 @@ def main():
         for name, figures in table:
             report.append(f"| {name} | " + " | ".join(f"{figures[c]:.4g}" for c in columns) + " |")
         (folder / "profile.md").write_text("\n".join(report) + "\n")
-    except (MeasurementError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+    except (MeasurementError, OSError, ValueError) as error:
         print(f"profile: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

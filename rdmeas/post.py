@@ -240,9 +240,7 @@ def main(argv, benches=None, program="rdmeas.post"):
         return 2
     try:
         folder = run_dir()
-        # testpin runs its own ngspice in a folder for each case and checks those logs
-        if argv[1] != "testpin":
-            check_log(folder / "run.log")
+        check_log(folder / "run.log")
         lines = benches[argv[1]](folder, supply_voltage())
     except MeasurementError as err:
         print(f"measurement failed: {err}", file=sys.stderr)

@@ -1,12 +1,11 @@
 # ==============================================================================
 # blocks.py: short transistor benches that give the model its parameters
 # ==============================================================================
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from rdmeas.runlog import run_ngspice
 from rdmeas.waveform import MeasurementError, read_wrdata
 
 from .figures import parse_figures, require
@@ -126,6 +125,10 @@ print ron_p_ohm ron_n_ohm diode_p_v diode_n_v
 .end
 """
 
+# A block bench takes seconds to a minute; a settling run of a whole-circuit
+# deck takes some minutes of one core
+BLOCK_MINUTES = 60
+
 BLOCK_BENCHES = {
     "carrier": "benches/blocks/carrier.sp",
     "comparator": "benches/blocks/pwm_comparator.sp",
@@ -154,16 +157,10 @@ def rewire(line, name, nodes):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def run_deck(text, folder, name):
+def run_deck(text, folder, name, minutes=BLOCK_MINUTES):
     folder = Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (folder / f"{name}.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I):
-        raise MeasurementError(f"ngspice failed on {name}: see {folder / (name + '.log')}")
-    return log
+    (folder / f"{name}.sp").write_text(text)
+    return run_ngspice(folder, f"{name}.sp", folder / f"{name}.log", minutes)
 
 
 def with_includes(text, header, netlist):

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_testpin.py: the testpin command bench's signs, deck and log check
+# test_testpin.py: the testpin command bench's signs, deck and runs
 # ==============================================================================
 import importlib.util
 import re
@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 spec = importlib.util.spec_from_file_location("testpin_bench", ROOT / "benches/testpin.py")
 testpin = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(testpin)
+from rdmeas import runlog  # noqa: E402
 from rdmeas.waveform import MeasurementError  # noqa: E402
 
 LOCKED = ["tt", "slow_hot", "slow_cold", "fast_cold"]
@@ -103,6 +104,7 @@ class FakeNgspice:
 
     def __call__(self, command, cwd, stdout, **kwargs):
         assert command == ["ngspice", "-b", "run.sp"]
+        assert kwargs["env"]["ROOT"] == str(testpin.ROOT)
         stdout.write(self.log)
         stdout.flush()
         if self.wave:
@@ -115,7 +117,7 @@ class FakeNgspice:
 
 @pytest.mark.parametrize("sign,case", [(1, "pos"), (-1, "neg")])
 def test_run_case_keeps_log_and_wave(tmp_path, monkeypatch, sign, case):
-    monkeypatch.setattr(testpin.subprocess, "run", FakeNgspice())
+    monkeypatch.setattr(runlog.subprocess, "run", FakeNgspice())
     testpin.run_case(tmp_path, "/h", "/n", sign, 0.9, 25e-3)
     assert f".param force_sign={sign} bridge_cm=0.9000 bridge_offset=25.00m" in (tmp_path / case / "run.sp").read_text()
     assert (tmp_path / "run_case.log").read_text().startswith("No. of Data Rows")
@@ -123,27 +125,24 @@ def test_run_case_keeps_log_and_wave(tmp_path, monkeypatch, sign, case):
 
 
 def test_run_case_failed_ngspice_keeps_log(tmp_path, monkeypatch):
-    monkeypatch.setattr(testpin.subprocess, "run", FakeNgspice(code=1, log="aborted\n"))
+    monkeypatch.setattr(runlog.subprocess, "run", FakeNgspice(code=1, log="aborted\n"))
     with pytest.raises(MeasurementError, match="exited 1"):
         testpin.run_case(tmp_path, "/h", "/n", -1, 0.9, 25e-3)
     assert (tmp_path / "run_case.log").read_text() == "aborted\n"
 
 
+def test_run_case_error_line_fails_and_keeps_log(tmp_path, monkeypatch):
+    log = "No. of Data Rows : 98204\nError: no such vector vtest\n"
+    monkeypatch.setattr(runlog.subprocess, "run", FakeNgspice(log=log))
+    with pytest.raises(MeasurementError, match="no such vector"):
+        testpin.run_case(tmp_path, "/h", "/n", -1, 0.9, 25e-3)
+    assert (tmp_path / "run_case.log").read_text() == log
+
+
 def test_run_case_without_wave_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(testpin.subprocess, "run", FakeNgspice(wave=False))
+    monkeypatch.setattr(runlog.subprocess, "run", FakeNgspice(wave=False))
     with pytest.raises(MeasurementError, match="no wave.dat"):
         testpin.run_case(tmp_path, "/h", "/n", 1, 0.9, 25e-3)
-
-
-@pytest.mark.parametrize("line", [
-    "This VVP simulation has already run and can not be reused",
-    "Instance: a.xdut.xseq.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
-    "Error: no such vector vtest",
-    "doAnalyses: TRAN:  Timestep too small; time = 1e-05, timestep = 1e-20: trouble with node",
-])
-def test_check_log_rejects_failed_runs(line):
-    with pytest.raises(MeasurementError, match="neg case"):
-        testpin.check_log("No. of Data Rows : 98204\n" + line + "\n", "neg")
 
 
 def start_lines(common_mode, offset_mv):
@@ -176,10 +175,6 @@ def test_start_figure_missing_fails(name):
         testpin.check_start(lines, 1, 0.8564, 25.04e-3)
 
 
-def test_check_log_passes_clean_run():
-    testpin.check_log("No. of Data Rows : 98204\nNote: Simulation executed from .control section\n", "pos")
-
-
 # ------------------------------------------------------------------------------
 # Environment
 # ------------------------------------------------------------------------------
@@ -198,6 +193,6 @@ def test_main_unknown_corner_fails_before_ngspice(tmp_path, monkeypatch, capsys)
 
     def refuse(*args, **kwargs):
         raise AssertionError("ngspice started")
-    monkeypatch.setattr(testpin.subprocess, "run", refuse)
+    monkeypatch.setattr(runlog.subprocess, "run", refuse)
     assert testpin.main() == 1
     assert "'ss_hot' has no forced-offset sign" in capsys.readouterr().err

@@ -4,14 +4,13 @@
 # ==============================================================================
 """Command bench on every leaf cell: tone4k on transistors, then the model."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 from rdmeas import post  # noqa: E402
-from rdmeas.runlog import check_log  # noqa: E402
+from rdmeas.runlog import run_ngspice  # noqa: E402
 from rdmeas.waveform import MeasurementError  # noqa: E402
 from rdmodel import blocks, model, parameters  # noqa: E402
 from rdmodel.figures import parse_figures, require  # noqa: E402
@@ -37,15 +36,7 @@ def whole_circuit_deck(header, netlist, bench="benches/tone4k.sp"):
 def run_transistors(folder, header, netlist, vdd):
     folder.mkdir(exist_ok=True)
     (folder / "tone4k.sp").write_text(whole_circuit_deck(header, netlist))
-    try:
-        proc = subprocess.run(["ngspice", "-b", "tone4k.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=TRANSISTOR_MINUTES * 60)
-    except (OSError, subprocess.TimeoutExpired) as err:
-        raise MeasurementError(f"ngspice on tone4k: {err}") from err
-    (folder / "tone4k.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise MeasurementError(f"ngspice failed on tone4k: see {folder / 'tone4k.log'}")
-    check_log(folder / "tone4k.log")
+    run_ngspice(folder, "tone4k.sp", folder / "tone4k.log", TRANSISTOR_MINUTES)
     return require(parse_figures("\n".join(post.tone(folder, vdd))), ["gain_db", "thd_pct"],
                    "tone4k on transistors")
 
