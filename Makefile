@@ -23,8 +23,9 @@ sizing: build/sizing/gmid.csv
 build/sizing/gmid.csv: sizing/gmid.py sizing/kit.py
 	$(PYTHON) sizing/gmid.py --out build/sizing --jobs 4
 
-layout: build/layout/rd_integrator.gds build/layout/rd_leg_driver.gds \
-        build/layout/rd_leg_driver.reduced.spice
+DRAWN := rd_integrator rd_leg_driver rd_pwm_comparator
+
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/rd_leg_driver.reduced.spice
 
 # Each script writes the cell's GDS and its LEF abstract from the same geometry;
 # the LEF takes its pin names from the schematic's .subckt line
@@ -60,11 +61,11 @@ sequencer-schematic: build/sequencer/rd_sequencer.spice
 	cp $< cells/rd_sequencer.spice
 
 # Pictures of the drawn blocks for the documents, by KLayout's Python module
-layout-png: build/layout/rd_integrator.gds build/layout/rd_leg_driver.gds
-	$${PYTHON_EXE:-python3} doc/plots/layout_png.py build/layout/rd_integrator.gds \
-	  doc/rd_integrator_layout.png
-	$${PYTHON_EXE:-python3} doc/plots/layout_png.py build/layout/rd_leg_driver.gds \
-	  doc/rd_leg_driver_layout.png
+layout-png: $(DRAWN:%=build/layout/%.gds)
+	for cell in $(DRAWN); do \
+	  $${PYTHON_EXE:-python3} doc/plots/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png \
+	    || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Whole amplifier at typical

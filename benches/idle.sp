@@ -1,5 +1,6 @@
 ridgedrive idle: inputs shorted, whole circuit
 .param sig_dc=0 sig_amp=0 sig_freq=1k en_at=5u test_on=0
+.param over_dc=0 over_at=1 over_len=1
 .include $ROOT/benches/common/pins.spice
 
 * The run ends within 5 carrier periods of the window, which ends earlier

@@ -1,5 +1,6 @@
 ridgedrive testpin: test mode, bridge offset forced to +25 mV or -25 mV
 .param sig_dc=0 sig_amp=0 sig_freq=1k en_at=5u test_on=1
+.param over_dc=0 over_at=1 over_len=1
 * benches/testpin.py sets these from the corner's name
 .param force_sign=1 bridge_cm=0.8564 bridge_offset=25.04m
 .include $ROOT/benches/common/pins.spice

@@ -1,5 +1,6 @@
 ridgedrive tone4k: 4 kHz at 70% of full scale, whole circuit
 .param sig_dc=0 sig_amp={0.7*0.35} sig_freq=4k en_at=5u test_on=0
+.param over_dc=0 over_at=1 over_len=1
 .include $ROOT/benches/common/pins.spice
 
 * The sequencer's XSPICE bridges make ngspice cut trtol from 7 to 1 for the

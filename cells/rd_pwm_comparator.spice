@@ -69,23 +69,4 @@ XMOFFPB    IBCMP  ON     VDD    VDD    sky130_fd_pr__pfet_01v8     l=0.15 w=0.42
 XMOFFNB    nbias  onb    VSS    VSS    sky130_fd_pr__nfet_01v8     l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ shuts the NMOS tail
 XMOFFSUM   sum    onb    VSS    VSS    sky130_fd_pr__nfet_01v8     l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ holds OUT low
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* The matched devices roughly double the block's width, so every run across
-* it is taken at about 1.5 times its first estimate.
-Cw_ibcmp    IBCMP    VSS 8f $ bias line across the block
-Cw_nbias    nbias    VSS 3f
-Cw_ntail    ntail    VSS 3f
-Cw_ptail    ptail    VSS 3f
-Cw_pdiode_p pdiode_p VSS 3f
-Cw_pdiode_m pdiode_m VSS 3f
-Cw_ndiode_p ndiode_p VSS 3f
-Cw_ndiode_m ndiode_m VSS 3f
-Cw_nturn    nturn    VSS 3f
-Cw_pturn    pturn    VSS 3f
-Cw_sum      sum      VSS 8f $ meets four mirror drains across the block
-Cw_sumb     sumb     VSS 2f
-Cw_onb      onb      VSS 8f $ runs to the three shut-off switches
-
 .ends rd_pwm_comparator

@@ -30,6 +30,12 @@ RLOAD = post.RLOAD
 RUN_MINUTES = 90
 
 
+def held_input(text):
+    """The deck with its overload step taken out, so that the input holds
+    through both windows of a longer run."""
+    return re.sub(r"\bover_dc=\{[^}]*\}|\bover_dc=\S+", "over_dc=0", text)
+
+
 def longer_deck(text, factor=2):
     """The deck with its transient run made factor times as long.
 
@@ -122,7 +128,7 @@ def main(argv):
                 raise MeasurementError(f"{name} is not set")
         folder = Path(os.environ["SIGNOFF_DIR"])
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
-        text = longer_deck(text)
+        text = longer_deck(held_input(text))
         run_deck(with_includes(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]),
                  folder, "run_long", minutes=RUN_MINUTES)
         lines = measure(bench, folder, float(os.environ["SIGNOFF_VDD"]))

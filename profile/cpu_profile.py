@@ -35,14 +35,20 @@ NAMES = ("clk", "cmpp", "cmpn", "outp", "outn")
 # ------------------------------------------------------------------------------
 # Variants
 # ------------------------------------------------------------------------------
-# name: (deck, tran step, control lines before tran, rd_integrator from its schematic)
+# Drawn cells that a variant takes from their schematics instead
+INTEGRATOR = ("rd_integrator",)
+MODULATOR = ("rd_pwm_comparator", "rd_carrier", "rd_leg_control", "rd_bias")
+
+# name: (deck, tran step, control lines before tran, cells from their schematics)
 VARIANTS = {
-    "trtol1":               ("idle",    "10n", [],               False),
-    "trtol1_schematic_int": ("idle",    "10n", [],               True),
-    "xtrtol7":              ("idle",    "10n", ["set xtrtol=7"], False),
-    "xtrtol7_step20n":      ("idle",    "20n", ["set xtrtol=7"], False),
-    "testpin_trtol1":       ("testpin", "10n", [],               False),
-    "testpin_xtrtol7":      ("testpin", "10n", ["set xtrtol=7"], False),
+    "trtol1":                     ("idle",    "10n", [],               ()),
+    "trtol1_schematic_int":       ("idle",    "10n", [],               INTEGRATOR),
+    "xtrtol7":                    ("idle",    "10n", ["set xtrtol=7"], ()),
+    "xtrtol7_step20n":            ("idle",    "20n", ["set xtrtol=7"], ()),
+    "xtrtol7_schematic_mod":      ("idle",    "10n", ["set xtrtol=7"], MODULATOR),
+    "testpin_trtol1":             ("testpin", "10n", [],               ()),
+    "testpin_trtol1_schematic_mod": ("testpin", "10n", [],             MODULATOR),
+    "testpin_xtrtol7":            ("testpin", "10n", ["set xtrtol=7"], ()),
 }
 
 COUNTS = {
@@ -210,20 +216,23 @@ def main():
         jobs = int(os.environ.get("PROFILE_JOBS", "2"))
         chosen = os.environ.get("PROFILE_VARIANTS", ",".join(VARIANTS)).split(",")
         netlist_text = Path(netlist).read_text()
-        schematic_netlist = folder / "netlist_schematic_int.spice"
-        schematic_netlist.write_text(replace_subckt(
-            netlist_text, "rd_integrator", (ROOT / "cells" / "rd_integrator.spice").read_text()))
 
         tasks = {}
         for name in chosen:
             if name not in VARIANTS:
                 raise MeasurementError(f"no variant {name}")
-            deck, step, control, schematic = VARIANTS[name]
+            deck, step, control, schematics = VARIANTS[name]
+            variant_netlist = netlist
+            if schematics:
+                text = netlist_text
+                for cell in schematics:
+                    text = replace_subckt(text, cell, (ROOT / "cells" / f"{cell}.spice").read_text())
+                variant_netlist = folder / f"netlist_{name}.spice"
+                variant_netlist.write_text(text)
             template = (ROOT / "benches" / f"{deck}.sp").read_text()
             for label, stop in (("short", SHORT), ("long", LONG)):
                 text = variant_deck(template, step, f"{stop * 1e6:g}u", control)
-                text = with_includes(text, header,
-                                     str(schematic_netlist) if schematic else netlist)
+                text = with_includes(text, header, str(variant_netlist))
                 tasks[(name, label)] = (folder / name / label, text)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             futures = {key: pool.submit(run_one, *value) for key, value in tasks.items()}

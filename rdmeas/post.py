@@ -16,6 +16,12 @@ from .waveform import MeasurementError, read_wrdata
 SETTLE_AFTER_MUTE = 50e-6       # 5 L/R of the receiver
 RLOAD = 200.0
 FULL_SCALE = 0.35
+GAIN = 4.0
+
+# fullscale's overload step and recovery
+OVERLOAD = 1.5
+RECOVERY_TOLERANCE = 0.02 * GAIN * FULL_SCALE   # 2% of the full-scale output
+RECOVERY_TAIL = 2                               # periods that must follow in tolerance
 
 # testpin
 TESTPIN_FORCED = 25e-3
@@ -167,7 +173,7 @@ def worst(values):
 
 
 def fullscale(folder, vdd):
-    names = ["vdiff", "vin", "iload", "pdd", "mute", "clk", "en"]
+    names = ["vdiff", "vin", "iload", "pdd", "mute", "clk", "en", "cmpp", "cmpn"]
     wave = read_wrdata(folder / "wave.dat", names)
     time = wave["time"]
     _, _, edges, t0, t1, count = settled_window(wave, vdd, 40)
@@ -175,7 +181,8 @@ def fullscale(folder, vdd):
     vin = window.mean_over(time, wave["vin"], t0, t1)
     if abs(vin) < 0.5 * FULL_SCALE:
         raise MeasurementError(f"input {vin:.3f} V is not a full-scale input")
-    emit(lines, "gain", window.mean_over(time, wave["vdiff"], t0, t1) / vin)
+    before = window.mean_over(time, wave["vdiff"], t0, t1)
+    emit(lines, "gain", before / vin)
     load = window.mean_over(time, wave["iload"] ** 2 * RLOAD, t0, t1)
     supply = window.mean_over(time, wave["pdd"], t0, t1)
     emit(lines, "efficiency_pct", power.efficiency(load, supply), "{:.3f}")
@@ -183,8 +190,81 @@ def fullscale(folder, vdd):
     emit(lines, "supply_mw", supply * 1e3)
     emit(lines, "window_start_us", t0 * 1e6, "{:.2f}")
     emit(lines, "window_periods", count, "{:d}")
-    emit(lines, "run_tail_periods", tail_periods(time, edges, t1), "{:.2f}")
+
+    # comparator edges in every period of the window, fewest and most of each leg
+    inside = edges[(edges >= t0) & (edges <= t1)]
+    for leg in ("cmpp", "cmpn"):
+        counts = edges_per_period(time, wave[leg], vdd / 2, inside)
+        emit(lines, "edges_per_period", int(counts.min()), "{:d}")
+        emit(lines, "edges_per_period", int(counts.max()), "{:d}")
+
+    # overload step after the window, and the recovery from it
+    t_up, t_back = overload_step(time, wave["vin"], vin, t1)
+    period = float(np.mean(np.diff(inside)))
+    emit(lines, "overload_periods", (t_back - t_up) / period, "{:.2f}")
+    emit(lines, "overload_output_v", window.mean_over(time, wave["vdiff"], t_up + period, t_back))
+    recovery, recovered = recovery_time(time, wave["vdiff"], period, before, t_back,
+                                        RECOVERY_TOLERANCE)
+    emit(lines, "recovery_us", recovery * 1e6, "{:.3f}")
+    emit(lines, "recovered", int(recovered), "{:d}")
     return lines
+
+
+def edges_per_period(time, signal, level, edges):
+    """Crossings of level in either direction within each period between edges."""
+    crossing = np.sort(np.concatenate((window.crossings(time, signal, level, rising=True),
+                                       window.crossings(time, signal, level, rising=False))))
+    if len(edges) < 2:
+        raise MeasurementError("no whole carrier period to count comparator edges in")
+    counts = np.histogram(crossing, bins=np.asarray(edges, float))[0]
+    return counts
+
+
+def overload_step(time, vin, level, after):
+    """Start and end of the step of the input to OVERLOAD times level, which
+    must begin after the time given and end before the record does."""
+    middle = level * (1 + OVERLOAD) / 2
+    rising = level > 0
+    t_up = window.first_crossing(time, vin, middle, rising=rising, after=after)
+    t_back = window.first_crossing(time, vin, middle, rising=not rising, after=t_up)
+    held = window.mean_over(time, vin, t_up + 0.1 * (t_back - t_up), t_back - 0.1 * (t_back - t_up))
+    if abs(held / level - OVERLOAD) > 0.02:
+        raise MeasurementError(f"the overload step holds {held / level:.3f} times the input, "
+                               f"not {OVERLOAD}")
+    return t_up, t_back
+
+
+def carrier_average(time, signal, period):
+    """Mean of signal over one period centred on each time that has a whole
+    period of record around it; returns those times and the means."""
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))))
+    inside = (time >= time[0] + period / 2) & (time <= time[-1] - period / 2)
+    centre = time[inside]
+    mean = (np.interp(centre + period / 2, time, area)
+            - np.interp(centre - period / 2, time, area)) / period
+    return centre, mean
+
+
+def recovery_time(time, signal, period, reference, start, tolerance, tail=RECOVERY_TAIL):
+    """Time from start until the carrier-averaged signal is back within
+    tolerance of reference for good, and whether it came back.
+
+    The record must go on in tolerance for tail periods after that. A signal
+    that does not come back so gives the whole span it was seen outside, a
+    lower bound, with False."""
+    centre, mean = carrier_average(time, signal, period)
+    after = centre >= start
+    if np.count_nonzero(after) < 2 or centre[-1] - start < tail * period:
+        raise MeasurementError("the record ends before a recovery can be seen")
+    outside = after & (np.abs(mean - reference) > tolerance)
+    if not np.any(outside):
+        return 0.0, True
+    last = float(centre[outside][-1])
+    if centre[-1] - last < tail * period:
+        return last - start, False
+    return last - start, True
 
 
 def tone(folder, vdd, frequency=4e3):

@@ -197,16 +197,96 @@ def test_testpin_garbled_record_fails(tmp_path):
         post.testpin(tmp_path, VDD)
 
 
+STEP_UP, STEP_BACK = 180e-6, 205e-6
+CLIPPED = 1.75
+
+
+def fullscale_record(folder, delay=3e-6, extra=None, stop=250e-6, held=1.5):
+    """Full scale at 1.37 V out, then the input at held times full scale from
+    STEP_UP to STEP_BACK; the output clips and comes back delay after
+    STEP_BACK. extra: (leg, time) of one more comparator crossing pair."""
+    time, rec = base_record(stop=stop, points=int(stop / 1e-9) + 1)
+    rec["vin"] = 0.35 * (1 + (held - 1) * ((time >= STEP_UP) & (time < STEP_BACK)))
+    clipped = (time >= STEP_UP) & (time < STEP_BACK + delay)
+    rec["vdiff"] = np.where(clipped, CLIPPED, 1.37)
+    rec["iload"] = rec["vdiff"] / 200
+    rec["pdd"] = (rec["vdiff"] ** 2 / 200) / 0.9
+    for leg, start in (("cmpp", 1.1e-6), ("cmpn", 1.4e-6)):
+        rec[leg] = square(time, PERIOD, start=start)
+    if extra:
+        leg, at = extra
+        rec[leg] = np.where((time >= at) & (time < at + 20e-9), VDD - rec[leg], rec[leg])
+    write_table(folder / "wave.dat", {"time": time, **rec})
+
+
+def read_fullscale(folder):
+    figures = {}
+    for line in post.fullscale(folder, VDD):
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return figures
+
+
 def test_fullscale_gain_and_efficiency(tmp_path):
-    time, rec = base_record()
-    rec["vin"] = time * 0 + 0.35
-    rec["vdiff"] = time * 0 + 1.37
-    rec["iload"] = time * 0 + 1.37 / 200
-    rec["pdd"] = time * 0 + (1.37 ** 2 / 200) / 0.9
-    write_table(tmp_path / "wave.dat", {"time": time, **rec})
-    figures = dict(line.split(" = ") for line in post.fullscale(tmp_path, VDD))
-    assert float(figures["gain"]) == pytest.approx(1.37 / 0.35, rel=1e-4)
-    assert float(figures["efficiency_pct"]) == pytest.approx(90.0, rel=1e-4)
+    fullscale_record(tmp_path)
+    figures = read_fullscale(tmp_path)
+    assert figures["gain"] == [pytest.approx(1.37 / 0.35, rel=1e-4)]
+    assert figures["efficiency_pct"] == [pytest.approx(90.0, rel=1e-4)]
+    assert figures["edges_per_period"] == [2, 2, 2, 2]
+    assert figures["overload_periods"] == [pytest.approx(10.0, abs=0.01)]
+    assert figures["overload_output_v"] == [pytest.approx(CLIPPED, rel=1e-4)]
+
+
+@pytest.mark.parametrize("delay", [3e-6, 6e-6])
+def test_fullscale_recovery_known_answer(tmp_path, delay):
+    # The centred one-period mean leaves tolerance when less than 28 mV of
+    # clipped excess stays inside it: delay + T/2 - T (28 mV / 0.38 V).
+    fullscale_record(tmp_path, delay=delay)
+    expected = delay + PERIOD / 2 - PERIOD * 0.028 / (CLIPPED - 1.37)
+    figures = read_fullscale(tmp_path)
+    assert figures["recovery_us"] == [pytest.approx(expected * 1e6, abs=0.01)]
+    assert figures["recovered"] == [1]
+
+
+def test_fullscale_recovery_without_clipping_is_zero(tmp_path):
+    fullscale_record(tmp_path, delay=-(STEP_BACK - STEP_UP))
+    assert read_fullscale(tmp_path)["recovery_us"] == [0.0]
+
+
+@pytest.mark.parametrize("leg,order", [("cmpp", [2, 4, 2, 2]), ("cmpn", [2, 2, 2, 4])])
+def test_fullscale_extra_comparator_edge_is_counted(tmp_path, leg, order):
+    fullscale_record(tmp_path, extra=(leg, 100.3e-6))
+    assert read_fullscale(tmp_path)["edges_per_period"] == order
+
+
+def test_fullscale_record_ending_before_recovery_gives_lower_bound(tmp_path):
+    fullscale_record(tmp_path, delay=8e-6, stop=215e-6)
+    figures = read_fullscale(tmp_path)
+    assert figures["recovered"] == [0]
+    assert figures["recovery_us"][0] > 5.0
+
+
+def test_fullscale_record_ending_at_the_step_back_fails(tmp_path):
+    fullscale_record(tmp_path, stop=STEP_BACK + 3e-6)
+    with pytest.raises(MeasurementError, match="before a recovery can be seen"):
+        post.fullscale(tmp_path, VDD)
+
+
+def test_fullscale_step_of_wrong_size_fails(tmp_path):
+    fullscale_record(tmp_path, held=1.3)
+    with pytest.raises(MeasurementError, match="overload step"):
+        post.fullscale(tmp_path, VDD)
+
+
+def test_fullscale_without_comparator_record_fails(tmp_path):
+    fullscale_record(tmp_path)
+    text = (tmp_path / "wave.dat").read_text().splitlines()
+    names = text[0].split()
+    keep = [i for i, name in enumerate(names) if name != "cmpn"]
+    (tmp_path / "wave.dat").write_text("\n".join(" ".join(line.split()[i] for i in keep)
+                                                 for line in text) + "\n")
+    with pytest.raises(MeasurementError):
+        post.fullscale(tmp_path, VDD)
 
 
 def test_tone_gain_db(tmp_path):

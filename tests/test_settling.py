@@ -91,3 +91,9 @@ def test_tone_windows_read_gain_of_each_period():
 def test_windows_must_measure_the_same_figures():
     with pytest.raises(MeasurementError):
         settling.compare({"a": 1.0}, {"b": 1.0})
+
+
+def test_held_input_removes_the_overload_step():
+    text = settling.held_input((ROOT / "benches" / "fullscale.sp").read_text())
+    assert "over_dc=0" in text and "over_dc={" not in text
+    assert "over_dc=0.175" not in settling.held_input(".param over_dc=0.175 over_at=1\n")

@@ -2,7 +2,9 @@
 * pins.spice: pin conditions of the whole-circuit testbenches
 * ==============================================================================
 * The including deck sets sig_dc, sig_amp, sig_freq (differential source
-* voltages), en_at (EN rise) and test_on (TEST level, 0 or 1).
+* voltages), en_at (EN rise), test_on (TEST level, 0 or 1), and over_dc,
+* over_at and over_len (a differential step added to the sources from over_at
+* for over_len).
 
 * ------------------------------------------------------------------------------
 * Supplies through 1 ohm, 1 uF at the pins
@@ -23,8 +25,12 @@ CPVSS  pvss   0      1u
 * ------------------------------------------------------------------------------
 VSP sp 0 dc {vdd/2 + sig_dc/2} sin({vdd/2 + sig_dc/2} {sig_amp/2} {sig_freq} 0 0 0)
 VSN sn 0 dc {vdd/2 - sig_dc/2} sin({vdd/2 - sig_dc/2} {sig_amp/2} {sig_freq} 0 0 180)
-RSP sp inp 10k
-RSN sn inn 10k
+VOVP spo sp pwl(0 0 {over_at} 0 {over_at + 20n} {over_dc/2} {over_at + over_len} {over_dc/2}
++                {over_at + over_len + 20n} 0)
+VOVN sno sn pwl(0 0 {over_at} 0 {over_at + 20n} {-over_dc/2} {over_at + over_len} {-over_dc/2}
++                {over_at + over_len + 20n} 0)
+RSP spo inp 10k
+RSN sno inn 10k
 
 * ------------------------------------------------------------------------------
 * Receiver: 200 ohm in series with 2 mH
