@@ -23,7 +23,7 @@ sizing: build/sizing/gmid.csv
 build/sizing/gmid.csv: sizing/gmid.py sizing/kit.py
 	$(PYTHON) sizing/gmid.py --out build/sizing --jobs 4
 
-DRAWN := rd_integrator rd_leg_driver rd_pwm_comparator
+DRAWN := rd_integrator rd_leg_driver rd_pwm_comparator rd_carrier rd_leg_control rd_bias
 
 layout: $(DRAWN:%=build/layout/%.gds) build/layout/rd_leg_driver.reduced.spice
 

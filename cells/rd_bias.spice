@@ -31,20 +31,4 @@ XSCMP1 IBCMP1 ON dcmp1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XSCMP2 IBCMP2 ON dcmp2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSSNS  IBSNS  ON dsns  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Bias lines run to every block
-Cw_ibias  IBIAS  VSS 20f
-Cw_ibota  IBOTA  VSS 30f
-Cw_ibcar  IBCAR  VSS 30f
-Cw_ibcmp1 IBCMP1 VSS 30f
-Cw_ibcmp2 IBCMP2 VSS 30f
-Cw_ibsns  IBSNS  VSS 30f
-Cw_dota   dota   VSS 2f
-Cw_dcar   dcar   VSS 2f
-Cw_dcmp1  dcmp1  VSS 2f
-Cw_dcmp2  dcmp2  VSS 2f
-Cw_dsns   dsns   VSS 2f
-
 .ends rd_bias

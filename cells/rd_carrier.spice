@@ -78,15 +78,21 @@ XMDN_SINK       down_drain   bias_n       VSS          VSS  sky130_fd_pr__nfet_0
 XMDN_STEER      TRI          clk_b        down_drain   VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ steering switch, 2.5 uA
 XMDN_DUMP       VDD          CLK          down_drain   VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ steering switch, 2.5 uA
 XMTRI_CLAMP     TRI          on_b         VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ holds TRI low while off
-XCTRI           TRI          VSS          sky130_fd_pr__cap_mim_m3_1 w=53.0 l=53.0  $ with the loads, 2.5 uA / (2 C 0.3 VDD) = 400 kHz
+* Four units, each under the 40 um plate side that the kit deck allows (capm.6)
+XCTRI_1         TRI          VSS          sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3  $ trimmed on the drawn cell for its TRI wiring and comparator delay, 400 kHz at tt
+XCTRI_2         TRI          VSS          sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3  $ trimmed on the drawn cell for its TRI wiring and comparator delay, 400 kHz at tt
+XCTRI_3         TRI          VSS          sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3  $ trimmed on the drawn cell for its TRI wiring and comparator delay, 400 kHz at tt
+XCTRI_4         TRI          VSS          sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3  $ trimmed on the drawn cell for its TRI wiring and comparator delay, 400 kHz at tt
 
 *------------------------------------------------------------------------------
 * Low comparator
 *------------------------------------------------------------------------------
 * PMOS pair, because at 1.6 V the 0.35 VDD tap leaves an NMOS pair no headroom
 XMLOW_TAIL      low_tail     IBCAR        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  w=9.6   l=2    nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78       $ 9.6/16 of the diode, 3 uA tail
-XMLOW_INP       low_diode    TRI          low_tail     VDD  sky130_fd_pr__pfet_01v8_lvt  w=6.4   l=0.5  nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38       $ gm/ID 15, 1.5 uA
-XMLOW_INM       low_out1     thr_low      low_tail     VDD  sky130_fd_pr__pfet_01v8_lvt  w=6.4   l=0.5  nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38       $ gm/ID 15, 1.5 uA
+XMLOW_INP_1     low_diode    TRI          low_tail     VDD  sky130_fd_pr__pfet_01v8_lvt  w=3.2   l=0.5  nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98         $ half, ABBA, gm/ID 15, 1.5 uA
+XMLOW_INP_2     low_diode    TRI          low_tail     VDD  sky130_fd_pr__pfet_01v8_lvt  w=3.2   l=0.5  nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98         $ half, ABBA, gm/ID 15, 1.5 uA
+XMLOW_INM_1     low_out1     thr_low      low_tail     VDD  sky130_fd_pr__pfet_01v8_lvt  w=3.2   l=0.5  nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98         $ half, ABBA, gm/ID 15, 1.5 uA
+XMLOW_INM_2     low_out1     thr_low      low_tail     VDD  sky130_fd_pr__pfet_01v8_lvt  w=3.2   l=0.5  nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98         $ half, ABBA, gm/ID 15, 1.5 uA
 XMLOW_LOADD     low_diode    low_diode    VSS          VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ gm/ID 14, 1.5 uA, short for speed
 XMLOW_LOAD      low_out1     low_diode    VSS          VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ gm/ID 14, 1.5 uA, short for speed
 XMLOW_GAIN      low_out2     low_out1     VSS          VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=0.5  nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78         $ 1.4 x load, pulls against 2 uA
@@ -103,8 +109,10 @@ XMP_LOW2        below        below_b      VDD          VDD  sky130_fd_pr__pfet_0
 *------------------------------------------------------------------------------
 * NMOS pair, because at 1.6 V the 0.65 VDD tap leaves a PMOS pair no headroom
 XMHIGH_TAIL     high_tail    bias_n       VSS          VSS  sky130_fd_pr__nfet_01v8_lvt  w=2.4   l=2    nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38         $ 1.2 x the NMOS diode, 3 uA tail
-XMHIGH_INP      high_out1    TRI          high_tail    VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ gm/ID 17, 1.5 uA
-XMHIGH_INM      high_diode   thr_high     high_tail    VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ gm/ID 17, 1.5 uA
+XMHIGH_INP_1    high_out1    TRI          high_tail    VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58         $ half, ABBA, gm/ID 17, 1.5 uA
+XMHIGH_INP_2    high_out1    TRI          high_tail    VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58         $ half, ABBA, gm/ID 17, 1.5 uA
+XMHIGH_INM_1    high_diode   thr_high     high_tail    VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58         $ half, ABBA, gm/ID 17, 1.5 uA
+XMHIGH_INM_2    high_diode   thr_high     high_tail    VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58         $ half, ABBA, gm/ID 17, 1.5 uA
 XMHIGH_LOADD    high_diode   high_diode   VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ gm/ID 12, 1.5 uA, short for speed
 XMHIGH_LOAD     high_out1    high_diode   VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.5  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ gm/ID 12, 1.5 uA, short for speed
 XMHIGH_GAIN     high_out2    high_out1    VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  w=2.8   l=0.5  nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18         $ 1.4 x load, pulls against 2 uA
@@ -243,136 +251,5 @@ XMWD_NOR_P2     wd_p2        bad_b        wd_p1        VDD  sky130_fd_pr__pfet_0
 XMWD_NOR_P3     wd_good      bias_lost    wd_p2        VDD  sky130_fd_pr__pfet_01v8      w=1.26  l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ NOR3, three in series
 XMN_CLKBAD      CLKBAD       wd_good      VSS          VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ drives the reset tree input
 XMP_CLKBAD      CLKBAD       wd_good      VDD          VDD  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94       $ drives the reset tree input
-
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-Cw_on_b           on_b         VSS 5f    $ crosses the block to every clamp
-Cw_on_buf         on_buf       VSS 5f    $ crosses the block to every clamp
-Cw_IBCAR          IBCAR        VSS 5f    $ gate line across the block
-Cw_bias_n         bias_n       VSS 5f    $ gate line across the block
-Cw_ladder_1       ladder_1     VSS 1f
-Cw_ladder_2       ladder_2     VSS 1f
-Cw_ladder_3       ladder_3     VSS 1f
-Cw_ladder_4       ladder_4     VSS 1f
-Cw_ladder_5       ladder_5     VSS 1f
-Cw_ladder_6       ladder_6     VSS 1f
-Cw_ladder_7       ladder_7     VSS 1f
-Cw_ladder_8       ladder_8     VSS 1f
-Cw_ladder_9       ladder_9     VSS 1f
-Cw_ladder_10      ladder_10    VSS 1f
-Cw_ladder_11      ladder_11    VSS 1f
-Cw_ladder_12      ladder_12    VSS 1f
-Cw_ladder_13      ladder_13    VSS 1f
-Cw_ladder_15      ladder_15    VSS 1f
-Cw_ladder_16      ladder_16    VSS 1f
-Cw_ladder_17      ladder_17    VSS 1f
-Cw_ladder_18      ladder_18    VSS 1f
-Cw_ladder_19      ladder_19    VSS 1f
-Cw_ladder_21      ladder_21    VSS 1f
-Cw_ladder_22      ladder_22    VSS 1f
-Cw_ladder_23      ladder_23    VSS 1f
-Cw_ladder_24      ladder_24    VSS 1f
-Cw_ladder_25      ladder_25    VSS 1f
-Cw_ladder_27      ladder_27    VSS 1f
-Cw_ladder_28      ladder_28    VSS 1f
-Cw_ladder_29      ladder_29    VSS 1f
-Cw_ladder_30      ladder_30    VSS 1f
-Cw_ladder_31      ladder_31    VSS 1f
-Cw_ladder_32      ladder_32    VSS 1f
-Cw_ladder_33      ladder_33    VSS 1f
-Cw_ladder_34      ladder_34    VSS 1f
-Cw_ladder_35      ladder_35    VSS 1f
-Cw_ladder_36      ladder_36    VSS 1f
-Cw_ladder_37      ladder_37    VSS 1f
-Cw_ladder_38      ladder_38    VSS 1f
-Cw_ladder_39      ladder_39    VSS 1f
-Cw_thr_low        thr_low      VSS 5f    $ tap to the low comparator
-Cw_thr_high       thr_high     VSS 5f    $ tap to the high comparator
-Cw_ladder_foot    ladder_foot  VSS 2f
-Cw_up_drain       up_drain     VSS 2f
-Cw_down_drain     down_drain   VSS 2f
-Cw_low_tail       low_tail     VSS 2f
-Cw_low_diode      low_diode    VSS 2f
-Cw_low_out1       low_out1     VSS 2f
-Cw_low_out2       low_out2     VSS 2f
-Cw_below_b        below_b      VSS 2f
-Cw_below          below        VSS 2f
-Cw_high_tail      high_tail    VSS 2f
-Cw_high_diode     high_diode   VSS 2f
-Cw_high_out1      high_out1    VSS 2f
-Cw_high_out2      high_out2    VSS 2f
-Cw_above_b        above_b      VSS 2f
-Cw_above          above        VSS 2f
-Cw_q              q            VSS 2f
-Cw_q_b            q_b          VSS 2f
-Cw_q_p1           q_p1         VSS 2f
-Cw_q_p2           q_p2         VSS 2f
-Cw_q_bp           q_bp         VSS 2f
-Cw_clk_b          clk_b        VSS 5f    $ runs to the integrator and the watchdog
-Cw_wd_1           wd_1         VSS 1f
-Cw_wd_2           wd_2         VSS 1f
-Cw_wd_3           wd_3         VSS 1f
-Cw_wd_4           wd_4         VSS 1f
-Cw_wd_5           wd_5         VSS 1f
-Cw_wd_6           wd_6         VSS 1f
-Cw_wd_7           wd_7         VSS 1f
-Cw_wd_8           wd_8         VSS 1f
-Cw_wd_9           wd_9         VSS 1f
-Cw_wd_10          wd_10        VSS 1f
-Cw_wd_11          wd_11        VSS 1f
-Cw_wd_12          wd_12        VSS 1f
-Cw_wd_13          wd_13        VSS 1f
-Cw_wd_14          wd_14        VSS 1f
-Cw_wd_15          wd_15        VSS 1f
-Cw_wd_16          wd_16        VSS 1f
-Cw_wd_17          wd_17        VSS 1f
-Cw_wd_18          wd_18        VSS 1f
-Cw_wd_19          wd_19        VSS 1f
-Cw_wd_20          wd_20        VSS 1f
-Cw_wd_21          wd_21        VSS 1f
-Cw_wd_22          wd_22        VSS 1f
-Cw_wd_23          wd_23        VSS 1f
-Cw_wd_24          wd_24        VSS 1f
-Cw_wd_25          wd_25        VSS 1f
-Cw_wd_26          wd_26        VSS 1f
-Cw_wd_27          wd_27        VSS 1f
-Cw_wd_28          wd_28        VSS 1f
-Cw_wd_29          wd_29        VSS 1f
-Cw_wd_30          wd_30        VSS 1f
-Cw_wd_31          wd_31        VSS 1f
-Cw_wd_32          wd_32        VSS 1f
-Cw_wd_33          wd_33        VSS 1f
-Cw_wd_34          wd_34        VSS 1f
-Cw_wd_35          wd_35        VSS 1f
-Cw_wd_36          wd_36        VSS 1f
-Cw_wd_37          wd_37        VSS 1f
-Cw_wd_38          wd_38        VSS 1f
-Cw_wd_39          wd_39        VSS 1f
-Cw_wd_40          wd_40        VSS 1f
-Cw_wd_41          wd_41        VSS 1f
-Cw_wd_42          wd_42        VSS 1f
-Cw_wd_43          wd_43        VSS 1f
-Cw_wd_44          wd_44        VSS 1f
-Cw_wd_45          wd_45        VSS 1f
-Cw_wd_46          wd_46        VSS 1f
-Cw_wd_47          wd_47        VSS 1f
-Cw_wd_48          wd_48        VSS 1f
-Cw_wd_49          wd_49        VSS 1f
-Cw_wd_top         wd_top       VSS 2f
-Cw_wd_ref         wd_ref       VSS 2f
-Cw_pre_a_b        pre_a_b      VSS 2f
-Cw_pre_a_n        pre_a_n      VSS 2f
-Cw_wd_a           wd_a         VSS 2f
-Cw_bad_a          bad_a        VSS 2f
-Cw_pre_b_b        pre_b_b      VSS 2f
-Cw_pre_b_n        pre_b_n      VSS 2f
-Cw_wd_b           wd_b         VSS 2f
-Cw_bad_b          bad_b        VSS 2f
-Cw_bias_ok        bias_ok      VSS 2f
-Cw_bias_lost      bias_lost    VSS 2f
-Cw_wd_p1          wd_p1        VSS 2f
-Cw_wd_p2          wd_p2        VSS 2f
-Cw_wd_good        wd_good      VSS 2f
 
 .ends rd_carrier

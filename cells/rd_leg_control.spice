@@ -62,26 +62,4 @@ XMpset    psw_rc       PSW_GATE     VDD  VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=2
 XMplate_p psw_late     psw_rc       VDD  VDD  sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit inverter, slow input
 XMplate_n psw_late     psw_rc       VSS  VSS  sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit inverter, slow input
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw_cmd_b        cmd_b        VSS  5f    $ crosses to both non-overlap gates
-Cw_cmd_s        cmd_s        VSS  2f
-Cw_non_s        non_s        VSS  2f
-Cw_pon_s        pon_s        VSS  2f
-Cw_NSW_ON_B     NSW_ON_B     VSS  2f
-Cw_PSW_ON       PSW_ON       VSS  2f
-Cw_nsw_sense_b  nsw_sense_b  VSS  2f
-Cw_nrc_1        nrc_1        VSS  2f
-Cw_nrc_2        nrc_2        VSS  2f
-Cw_nrc_3        nrc_3        VSS  2f
-Cw_nsw_rc       nsw_rc       VSS  2f
-Cw_nsw_late     nsw_late     VSS  5f    $ back across to the PMOS side
-Cw_psw_sense_b  psw_sense_b  VSS  2f
-Cw_prc_1        prc_1        VSS  2f
-Cw_prc_2        prc_2        VSS  2f
-Cw_prc_3        prc_3        VSS  2f
-Cw_psw_rc       psw_rc       VSS  2f
-Cw_psw_late     psw_late     VSS  5f    $ back across to the NMOS side
-
 .ends rd_leg_control

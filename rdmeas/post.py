@@ -191,10 +191,13 @@ def fullscale(folder, vdd):
     emit(lines, "window_start_us", t0 * 1e6, "{:.2f}")
     emit(lines, "window_periods", count, "{:d}")
 
-    # comparator edges in every period of the window, fewest and most of each leg
+    # comparator edges in every period of the window, fewest and most of each
+    # leg; the periods start where the carrier passes its middle, since at full
+    # scale every pulse is centred on a tip or a valley, where CLK switches
     inside = edges[(edges >= t0) & (edges <= t1)]
+    middles = mid_slope(time, wave["clk"], vdd / 2, t0, t1)
     for leg in ("cmpp", "cmpn"):
-        counts = edges_per_period(time, wave[leg], vdd / 2, inside)
+        counts = edges_per_period(time, wave[leg], vdd / 2, middles)
         emit(lines, "edges_per_period", int(counts.min()), "{:d}")
         emit(lines, "edges_per_period", int(counts.max()), "{:d}")
 
@@ -208,6 +211,24 @@ def fullscale(folder, vdd):
     emit(lines, "recovery_us", recovery * 1e6, "{:.3f}")
     emit(lines, "recovered", int(recovered), "{:d}")
     return lines
+
+
+def mid_slope(time, clk, level, t0, t1):
+    """Times halfway between each rising CLK edge and the falling one after
+    it, from t0 to t1: the carrier's middle on its way from one vertex to the
+    next, one a period."""
+    rising = window.crossings(time, clk, level, rising=True)
+    falling = window.crossings(time, clk, level, rising=False)
+    middles = []
+    for edge in rising:
+        later = falling[falling > edge]
+        if len(later):
+            middle = 0.5 * (edge + later[0])
+            if t0 <= middle <= t1:
+                middles.append(middle)
+    if len(middles) < 2:
+        raise MeasurementError("the carrier clock gives no whole period to count edges in")
+    return np.array(middles)
 
 
 def edges_per_period(time, signal, level, edges):

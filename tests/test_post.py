@@ -332,3 +332,20 @@ def test_ac_loop_refuses_positive_feedback(tmp_path):
 def test_ac_loop_missing_record(tmp_path):
     with pytest.raises(MeasurementError):
         post.ac_loop(tmp_path, VDD)
+
+
+def test_fullscale_pulses_on_the_carrier_vertices_count_two(tmp_path):
+    # At full scale each pulse is centred on a tip or a valley, where CLK
+    # switches: a period counted from CLK edges would split every pulse.
+    fullscale_record(tmp_path)
+    text = (tmp_path / "wave.dat").read_text().splitlines()
+    names = text[0].split()
+    rows = np.array([[float(v) for v in line.split()] for line in text[1:]])
+    time = rows[:, names.index("time")]
+    phase = np.mod(time - 1e-6, PERIOD)
+    near_rise = np.minimum(phase, PERIOD - phase) < 100e-9
+    near_fall = np.abs(phase - PERIOD / 2) < 150e-9
+    rows[:, names.index("cmpp")] = np.where(near_rise, 0.0, VDD)
+    rows[:, names.index("cmpn")] = np.where(near_fall, VDD, 0.0)
+    write_table(tmp_path / "wave.dat", {name: rows[:, i] for i, name in enumerate(names)})
+    assert read_fullscale(tmp_path)["edges_per_period"] == [2, 2, 2, 2]
