@@ -12,7 +12,9 @@ The plan was reviewed before design by reviewers who had only the
 specification, the plan and the locked limits, working concrete cases by hand.
 A second reading of the plan added case S1. A second round, before the layout,
 the model and the sequencer, added R11 to R15, and a third round, before the
-proof's budget and the drawn driver stage, added R16 to R25. Each finding below gives the
+proof's budget and the drawn driver stage, added R16 to R25, and a fourth
+round, before the modulator blocks, the chopped mode and the core, added R26
+to R31. Each finding below gives the
 failing case, its severity, the fix and the run that covers it. A run marked
 "not built" does not exist yet and stands on the pending list.
 
@@ -279,3 +281,48 @@ The table lists every finding with its present cover.
      - testpin at the four corners in CI; the acceptance table in section 4
        of doc/simulation_cost.rst; tests of the sign table and of dead,
        reversed and half-gain sense paths.
+   * - R26
+     - The dead-time fault patched cells/rd_leg_control.spice and the sense
+       fault cells/rd_sense.spice; once those cells have their layout keys a
+       schematic patch reaches no simulation.
+     - serious
+     - Each fault moves into its cell's layout script in the change that
+       sets the layout key, as a slip that LVS passes, with build = "make
+       layout".
+     - The dead-time fault is tests/faults/layout_dead_time_slip.patch (a
+       MOS decoupling array strapped to the dead-time nodes), caught by
+       spec:thd in signoff/ridgedrive.toml and by dead_time_drawn in
+       signoff/rd_leg_control.toml. The sense fault still patches its
+       schematic, since rd_sense is not drawn yet.
+   * - R27
+     - The shutdown row counted the bench's IBIAS current.
+     - serious
+     - IBIAS has its own source in the shutdown bench.
+     - Not built: the core and its configuration are pending.
+   * - R28
+     - The core's LVS fails on the ideal wire loads of the top level and on
+       the shared substrate of VSS and PVSS.
+     - serious
+     - A copy of the top level without wire loads, and 81/53 over PVSS.
+     - Not built: the core and its configuration are pending.
+   * - R29
+     - The CPU budget counted from a low run.
+     - serious
+     - The budget counts from the highest run, and the block configurations
+       run beside the whole-circuit one.
+     - The clean-clone CI run of this step, with its CPU and wall time in
+       doc/simulation_cost.rst.
+   * - R30
+     - At fast_cold and full scale the integrator slope nears the carrier
+       slope, where a comparator can cross several times a period.
+     - minor
+     - A project row holds the drawn carrier at 394 kHz or more at
+       fast_cold, and fullscale counts the comparator edges a period.
+     - carrier_frequency_fast_cold in signoff/rd_carrier.toml, and
+       comparator_edges in signoff/ridgedrive.toml at the four corners.
+   * - R31
+     - The 53 um carrier MIM breaks the kit's capm.6 rule.
+     - minor
+     - The capacitor is four units of 25.3 um.
+     - DRC of rd_carrier; blk_carrier on the schematic before and after the
+       split (doc/failures.rst).

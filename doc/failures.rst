@@ -411,3 +411,65 @@ through $ROOT. signoff sets it for plain decks, but thd, pop and agree build
 their block decks in rdmodel, and ngspice stopped with "Cannot read
 environmental variable ROOT". ``rdmodel.blocks.block_deck`` now spells out the
 project root, and a test checks that no $ROOT is left in the leg's deck.
+
+32. Drawn carrier 10% slow on its first cut
+-------------------------------------------
+
+The first drawn carrier ran at 363 kHz at tt and 354 kHz at slow_cold. Magic
+found about 257 fF from TRI to VSS beside the MIM devices, mostly met4 over
+met3 across the capacitor area, and the window comparators' slow outputs
+(1.5 uA to 2 uA into 15 fF to 35 fF of wiring) let TRI overshoot both
+thresholds (0.341 VDD to 0.659 VDD against 0.347 VDD to 0.653 VDD). Each
+comparator's gain stage and first inverter moved into the analog rows, which
+shortened those outputs, and the four integrating MIM units went from
+26.42 um (equal to the 53 um plate) to 25.3 um a side. The drawn carrier
+then ran 389.8 kHz to 415.5 kHz over the corners. The schematic without its
+wire loads now runs fast (437.8 kHz at tt, 457.6 kHz at fast_cold), which no
+bench simulates once the cell has its layout key.
+
+33. Comparator wells too close
+------------------------------
+
+The first drawn rd_pwm_comparator failed nwell.2a in both decks: the n-well
+of the PMOS pair, tied to ptail, stood 1.1 um from the VDD well against
+1.27 um. The gap is now 1.4 um.
+
+34. A decimal slip is no LVS-clean dead-time fault
+--------------------------------------------------
+
+A dead-time resistor unit drawn 413.5 um long in place of 41.35 um was to
+become the layout fault of rd_leg_control. LVS merges series resistors and
+compares their total length, and refused it (L = 1654 against 165.4 um). A
+MOS decoupling array with every terminal strapped to the delayed node is
+dropped by LVS and loads the RC, and is now the fault (161 ns to 291 ns of
+dead time over the corners). One 20 um by 20 um device alone added 19 ns and
+broke the latch-up rule LU.2, so the fault draws 12 a side between tap
+strips. Without the fault the drawn control reads 9.71 ns at slow_cold
+against 10 ns, of which about 1.2 ns is extracted wiring (10 fF on nsw_rc,
+mostly the MIM's own edge).
+
+35. Comparator edges counted across the pulses
+----------------------------------------------
+
+fullscale first counted comparator edges between rising CLK edges. At full
+scale every comparator pulse is centred on a carrier vertex, where CLK
+switches, so a period boundary split pulses and some periods read 0 or 1
+edge while the comparators switched as they should. The periods now start
+where the carrier passes its middle, halfway between a rising CLK edge and
+the next falling one, and a test with pulses centred on the vertices reads
+two edges a period.
+
+36. One leg idle at full scale at slow_hot
+------------------------------------------
+
+With the periods counted from the carrier's middle, the N leg's comparator
+makes no edge in any period of the full-scale window at slow_hot, on the
+drawn integrator without the overload clamps as with them, while the P leg
+makes two. At 1.6 V the full-scale output needs a differential duty of about
+0.9, so the N leg's pulses are about 5% of a period, 24 mV of carrier from
+its valley. The integrator outputs' common mode sits about 16 mV (tt) below
+the carrier's middle, from the bridge's in-phase edges through the CMFB, so at
+slow_hot the N output stays below the valley and the loop runs on the P leg
+alone. The output, gain and efficiency are unaffected, but the project row
+comparator_edges is unmet at slow_hot and stands on the pending list.
+
