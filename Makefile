@@ -25,21 +25,22 @@ build/sizing/gmid.csv: sizing/gmid.py sizing/kit.py
 
 DRAWN := rd_integrator rd_leg_driver rd_pwm_comparator rd_carrier rd_leg_control rd_bias
 
-layout: $(DRAWN:%=build/layout/%.gds) build/layout/rd_leg_driver.reduced.spice
+REDUCED := rd_leg_driver rd_pwm_comparator rd_carrier rd_bias
+
+layout: $(DRAWN:%=build/layout/%.gds) $(REDUCED:%=build/layout/%.reduced.spice)
 
 # Each script writes the cell's GDS and its LEF abstract from the same geometry;
 # the LEF takes its pin names from the schematic's .subckt line
 build/layout/%.gds build/layout/%.lef: layout/%.py layout/primitives.py cells/%.spice | setup
 	$(PYTHON) $< --out build/layout/$*.gds --lef build/layout/$*.lef
 
-# The whole-circuit benches simulate rd_leg_driver's capacitance extraction with
-# the fingers of each device merged; pex set empty makes signoff extract write
-# Magic's own netlist, which the reduction reads
-build/layout/rd_leg_driver.reduced.spice: build/layout/rd_leg_driver.gds cells/rd_leg_driver.spice \
-                                          rdpex/reduce.py
-	signoff extract signoff/ridgedrive.toml rd_leg_driver -D pex= -j 1 \
-	  --out build/layout/extract --to build/layout/magic
-	$(PYTHON) -m rdpex.reduce build/layout/magic/rd_leg_driver.spice $@
+# The whole-circuit benches simulate these cells' capacitance extraction with
+# the fingers of each device merged; the cell's pex variable set empty makes
+# signoff extract write Magic's own netlist, which the reduction reads
+build/layout/%.reduced.spice: build/layout/%.gds cells/%.spice rdpex/reduce.py
+	signoff extract signoff/ridgedrive.toml $* -D pex_$*= -j 1 \
+	  --out build/layout/extract_$* --to build/layout/magic
+	$(PYTHON) -m rdpex.reduce build/layout/magic/$*.spice $@
 
 # The stock flow's netlist of the sequencer: on the kit's cell SPICE
 # (rd_sequencer.spice, for the recorded runs of doc/sequencer.rst), and its pin

@@ -214,3 +214,18 @@ def test_command_fails_and_writes_nothing(tmp_path, capsys):
     assert reduce.main([str(tmp_path / "missing.spice"), str(target)]) == 1
     assert "cannot read" in capsys.readouterr().err
     assert not target.exists()
+
+
+def test_common_centroid_units_merge_a_side_and_dummies_stay():
+    netlist = reduced(CASES / "pair.spice")
+    fingers = by_name(netlist)
+    merged = {(one.gate, one.count) for one in fingers.values()}
+    # the two dummies share their four nets too, so they merge with each other
+    # and with no unit of the pair
+    assert merged == {("INP", 4), ("INM", 4), ("ptail", 2)}
+    for one in fingers.values():
+        if one.gate == "INP":
+            # drains on da, sources on ptail, whichever way each unit was written
+            assert (one.drain, one.source, one.bulk) == ("da", "ptail", "ptail")
+            assert sizes(one) == pytest.approx((14, 4, 2.4, 4.0, 16.8, 30.4))
+    assert len(fingers) == 3
