@@ -327,9 +327,43 @@ from PVDD to PVSS with straps, vias and contacts, is 3.91 ohm to 5.85 ohm over
 the four corners (6.0 ohm maximum), and the gate buses reach their farthest
 finger within 50 ps. The wire resistance of the path is not in the
 whole-circuit benches, which simulate the capacitance extraction, and lowers
-the full-scale efficiency by about 0.45 points at slow_hot. The control half
-of each leg and the other blocks are not drawn yet.
+the full-scale efficiency by about 0.45 points at slow_hot.
 
 .. figure:: rd_leg_driver_layout.png
 
    Layout of rd_leg_driver.
+
+The modulator blocks are drawn by their own scripts, and each layout script
+also writes the block's LEF abstract. The table gives their sizes and the row
+that judges each drawn block alone.
+
+==================== =============== ============================================================
+Cell                 Size (um)       Row on the drawn block alone
+==================== =============== ============================================================
+rd_pwm_comparator    31.9 x 88.8     pulse width error of a 90 ns command, 10 ns at most
+rd_carrier           163.8 x 219.5   steady frequency, 370 kHz to 440 kHz
+rd_leg_control       27.8 x 65.8     both dead times, 3 ns to 10 ns
+rd_bias              76.2 x 16.0     each output within 5% of IBIAS
+==================== =============== ============================================================
+
+The comparator's input pairs are four units a side in common centroid, the
+carrier's threshold ladder is one row with its taps symmetric about the
+middle, the two dead-time RC strings of rd_leg_control are mirror copies, and
+the bias mirrors and their reference diode share one common-centroid row.
+rd_sense is not drawn yet.
+
+.. figure:: rd_pwm_comparator_layout.png
+
+   Layout of rd_pwm_comparator.
+
+.. figure:: rd_carrier_layout.png
+
+   Layout of rd_carrier.
+
+.. figure:: rd_leg_control_layout.png
+
+   Layout of rd_leg_control.
+
+.. figure:: rd_bias_layout.png
+
+   Layout of rd_bias.

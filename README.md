@@ -43,12 +43,12 @@ one of the kit's precision widths (1.41 um, or 0.35 um for the 100 kohm units).
 | Cell | Contents |
 |---|---|
 | rd_integrator | res_high_po array (Rin, Rfb, test replica, units w = 1.41 l = 42.5), mute switches at the summing nodes, folded-cascode OTA with nfet_01v8_lvt inputs and resistive-sense CMFB, cap_mim_m3_1 Cint of 12.5 pF, 50 pF lvt MOS common-mode capacitors, reset switches. Drawn (section 3) |
-| rd_carrier | current-steered integrator on a MIM capacitor, window comparator (PMOS pair low, NMOS pair high), NOR latch, VDD ladder for thresholds and VCM, clock watchdog with bias-loss check |
-| rd_pwm_comparator | continuous comparator with nfet_01v8_lvt and pfet_01v8_lvt pairs in parallel, one a leg |
-| rd_leg_control | command gate, non-overlap logic with immediate blocking, both dead-time RC delays, on VDD and VSS; one a leg |
+| rd_carrier | current-steered integrator on four MIM units, window comparator (PMOS pair low, NMOS pair high), NOR latch, VDD ladder for thresholds and VCM, clock watchdog with bias-loss check. Drawn (section 3) |
+| rd_pwm_comparator | continuous comparator with nfet_01v8_lvt and pfet_01v8_lvt pairs in parallel, one a leg. Drawn (section 3) |
+| rd_leg_control | command gate, non-overlap logic with immediate blocking, both dead-time RC delays, on VDD and VSS; one a leg. Drawn (section 3) |
 | rd_leg_driver | tapered driver chains and the switch pair (2 ohm NMOS, 3 ohm PMOS), on PVDD and PVSS; one a leg. Drawn (section 3) |
 | rd_sense | 1.2 Mohm and 30 pF first pole, gain-8 difference amplifier with 12 Mohm and 1.37 pF feedback, two-stage buffer |
-| rd_bias | NMOS reference diode for IBIAS and a mirror bank gated by ON |
+| rd_bias | NMOS reference diode for IBIAS and a mirror bank gated by ON. Drawn (section 3) |
 | rd_sequencer | SystemVerilog in `rtl/`: reset synchroniser on CLKBAD, two-flop synchronisers on EN and TEST, 8 periods for bias, CMFB and carrier, BEN and RST on one valley, mute released 8 periods later unless TEST holds it, the reverse on EN falling. Synthesised by the kit's stock OpenROAD flow (`flow/`), 73 cells. In the whole-circuit benches its pin cells are the kit's transistors and the flow's gate-level netlist runs between them in Icarus through ngspice's d_cosim (`flow/cosim.py`); the flow's transistor netlist, committed as `cells/rd_sequencer.spice` by `make sequencer-schematic` and compared with the build by signoff, is not in them (`doc/sequencer.rst`) |
 
 The real-number model in `model/` is SystemVerilog, one module a block, with the
@@ -121,6 +121,41 @@ the cell's capacitance extraction reduced by `rdpex.reduce`, which merges the
 fingers of each device (14 devices a leg instead of 285) and keeps every
 extracted capacitor. The wire resistance of the switch path is not in those
 benches, and costs about 0.45 points of efficiency at slow_hot.
+
+### 3.3 Modulator blocks
+
+rd_pwm_comparator, rd_carrier, rd_leg_control and rd_bias are each drawn whole
+by their own script in `layout/`, which `make layout` runs into
+`build/layout/`. Every layout script also writes the cell's LEF abstract
+(`build/layout/CELL.lef`) from the same geometry: the cell's bounding box, a
+pin for each port of the schematic on the metal under its label, and the rest
+of its routing metal as obstructions. The table gives each cell's size and
+matching.
+
+| Cell | Size | Matching and floorplan |
+|---|---|---|
+| rd_pwm_comparator | 31.9 um by 88.8 um (2834 um2) | each input pair four units a side, ABBA over BAAB in two rows with a dummy at each row end; the PMOS pair in its own n-well tied to ptail; loads, turnarounds and summing mirrors side by side in one orientation, each mirror beside its diode; both legs use the one cell |
+| rd_carrier | 163.8 um by 219.5 um (35956 um2) | charging source and discharging sink each beside its mirror diode between dummies; the 40-unit ladder as one row with its thr_high, VCM and thr_low taps symmetric about the middle; window-comparator pairs ABBA on the axis that TRI rises along; the four integrating MIM units in a column away from the latch, with no clock trunk within 2.4 um of TRI |
+| rd_leg_control | 27.8 um by 65.8 um (1827 um2) | the two dead-time RC strings (four resistor units with a dummy at each end, MIM over the resistor bodies) as mirror copies in one tap ring; the NSW_GATE and PSW_GATE sense inputs at the two side edges, the command path in the middle |
+| rd_bias | 76.2 um by 16.0 um (1222 um2) | the reference diode and the five mirrors as one common-centroid row of two fingers each (diode in the middle) with a dummy at each end; the ON switches in a row above |
+
+Each block has its own configuration of kind analog (`signoff/CELL.toml`),
+which runs both DRC decks, LVS against the schematic, the LEF check and one
+locked row on the drawn block alone at the four corners:
+core_pwm_comparator (each pulse of a 90 ns command at 20 mV overdrive, near
+the top and the bottom of the carrier, loaded by rd_leg_control's input),
+core_carrier (steady frequency from ON, TRI loaded by two comparators, and a
+project row of 394 kHz or more at fast_cold), core_leg_control (both dead
+times at 0.4 V from the rails, driving rd_leg_driver) and core_bias (each
+output against IBIAS into the input device of its block, on the extraction
+with wire resistance). The dead-time fault is a slip in
+`layout/rd_leg_control.py`: a MOS decoupling array strapped to the delayed
+nodes, which LVS drops as shorted dummies, fails dead_time_drawn and the
+model's THD. In `signoff/ridgedrive.toml` every whole-circuit and row bench
+simulates the four blocks' capacitance extractions, those of the comparator,
+the carrier and the bias bank with the fingers of each device merged by
+`rdpex.reduce`. Pictures of the layouts, made by `make layout-png`, are
+`doc/CELL_layout.png`.
 
 ## 4. Results
 
@@ -313,12 +348,12 @@ stands in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and the top level |
-| layout/ | the gdstk layout scripts of rd_integrator and rd_leg_driver, and their shared drawing units |
+| layout/ | the gdstk layout script of every drawn block, and their shared drawing units and LEF writer |
 | rtl/ | the SystemVerilog of rd_sequencer |
 | flow/ | the stock-flow settings of rd_sequencer and the script that writes its netlist for ngspice |
 | model/ | the real-number SystemVerilog model, one module a block |
 | rdmodel/ | the model's parameter benches, build and run, and its measurements |
-| benches/ | whole-circuit and row testbenches (plain ngspice decks), the loop_ac command bench, core_cmfb_ac and core_leg_driver of the drawn blocks |
+| benches/ | whole-circuit and row testbenches (plain ngspice decks), the loop_ac command bench, and the core_ benches of the drawn blocks |
 | benches/blocks/ | each block's own testbenches, run at single corners outside CI |
 | benches/events/ | power-up and bias-loss testbenches, run outside CI |
 | benches/model/ | the thd, pop and agree command benches |
@@ -326,7 +361,7 @@ stands in `signoff/pending`.
 | crossings/ | the configuration of the range crossings, mismatch and event runs (`make crossings`), the settling runs (`make settling`), and their measurements |
 | profile/ | the CPU profile of a whole-circuit carrier period (`make profile`) |
 | rdmeas/ | measurements: windows, means, Fourier gain and THD, efficiency, phase margin |
-| rdpex/ | the reduction of rd_leg_driver's capacitance extraction (fingers merged) |
+| rdpex/ | the reduction of the drawn blocks' capacitance extractions (fingers merged) |
 | sizing/ | gm/ID, on-resistance and inverter delay tables from the PDK's devices |
 | signoff/ | the sign-off configurations, the copies of the locked limits, the pending list |
 | tests/ | measurement tests, planted faults (tests/faults/) |
