@@ -35,7 +35,12 @@ BFN fbnd 0 V = max(0, min({vdd}, {half} + {gain}*(v(intn) - {half})))
 VIP fbpd fbp dc 0 ac 0.5
 VIN fbnd fbn dc 0 ac 0.5 180
 XBIAS ibias on ibota ibcar ibcmp1 ibcmp2 ibsns vdd 0 rd_bias
-XDUT inp inn fbp fbn intp intn vcms mute rst ibota on vdd 0 rd_integrator
+* carrier ladder taps for the overload clamps, through their own resistance
+VCLH  clamph_s 0 {{0.675*{vdd}}}
+RCLH  clamph_s clamph 86k
+VCLL  clampl_s 0 {{0.325*{vdd}}}
+RCLL  clampl_s clampl 86k
+XDUT inp inn fbp fbn intp intn vcms clamph clampl mute rst ibota on vdd 0 rd_integrator
 XCMPP intp vcms cmpp ibcmp1 on vdd 0 rd_pwm_comparator
 XCMPN intn vcms cmpn ibcmp2 on vdd 0 rd_pwm_comparator
 .control

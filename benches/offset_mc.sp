@@ -19,7 +19,12 @@ EFBP fbp vcms vbd 0  0.5
 EFBN fbn vcms vbd 0 -0.5
 
 XBIAS ibias on ibota ibcar ibcmp1 ibcmp2 ibsns vdd 0 rd_bias
-XDUT  inp inn fbp fbn intp intn vcms mute rst ibota on vdd 0 rd_integrator
+* carrier ladder taps for the overload clamps, through their own resistance
+VCLH  clamph_s 0 {0.675*vdd}
+RCLH  clamph_s clamph 86k
+VCLL  clampl_s 0 {0.325*vdd}
+RCLL  clampl_s clampl 86k
+XDUT  inp inn fbp fbn intp intn vcms clamph clampl mute rst ibota on vdd 0 rd_integrator
 CLP intp 0 120f
 CLN intn 0 120f
 

@@ -2,7 +2,7 @@
 * rd_carrier.spice: triangle carrier, window comparator and watchdog
 *==============================================================================
 
-.subckt rd_carrier TRI CLK CLKBAD VCM IBCAR ON VDD VSS
+.subckt rd_carrier TRI CLK CLKBAD VCM CLAMPH CLAMPL IBCAR ON VDD VSS
 
 *------------------------------------------------------------------------------
 * Enable
@@ -25,7 +25,8 @@ XMBIAS_NOFF     bias_n       on_b         VSS          VSS  sky130_fd_pr__nfet_0
 *------------------------------------------------------------------------------
 * Threshold ladder
 *------------------------------------------------------------------------------
-* 40 units of 9.8 kohm, taps at 14, 20 and 26 units from the top
+* 40 units of 9.8 kohm, taps at 14, 20 and 26 units from the top; CLAMPH and
+* CLAMPL (13 and 27 units) set the integrator's overload clamps
 XRLADDER_1      VDD          ladder_1     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_2      ladder_1     ladder_2     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_3      ladder_2     ladder_3     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
@@ -38,8 +39,8 @@ XRLADDER_9      ladder_8     ladder_9     VSS  sky130_fd_pr__res_high_po w=1.41 
 XRLADDER_10     ladder_9     ladder_10    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_11     ladder_10    ladder_11    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_12     ladder_11    ladder_12    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
-XRLADDER_13     ladder_12    ladder_13    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
-XRLADDER_14     ladder_13    thr_high     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_13     ladder_12    CLAMPH    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_14     CLAMPH    thr_high     VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_15     thr_high     ladder_15    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_16     ladder_15    ladder_16    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_17     ladder_16    ladder_17    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
@@ -52,8 +53,8 @@ XRLADDER_23     ladder_22    ladder_23    VSS  sky130_fd_pr__res_high_po w=1.41 
 XRLADDER_24     ladder_23    ladder_24    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_25     ladder_24    ladder_25    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_26     ladder_25    thr_low      VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
-XRLADDER_27     thr_low      ladder_27    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
-XRLADDER_28     ladder_27    ladder_28    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_27     thr_low      CLAMPL    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
+XRLADDER_28     CLAMPL    ladder_28    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_29     ladder_28    ladder_29    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_30     ladder_29    ladder_30    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string
 XRLADDER_31     ladder_30    ladder_31    VSS  sky130_fd_pr__res_high_po w=1.41 l=41.35  $ 9.8 kohm unit, matched string

@@ -5,7 +5,7 @@
 * Node sb is the summing node of INN and FBP, integrated onto INTP.
 * INTP - INTN follows +A (sa - sb).
 
-.subckt rd_integrator INP INN FBP FBN INTP INTN VCM MUTE RST IBOTA ON VDD VSS
+.subckt rd_integrator INP INN FBP FBN INTP INTN VCM CLAMPH CLAMPL MUTE RST IBOTA ON VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input resistors, 9 units of 10 kohm each side
@@ -337,5 +337,49 @@ XMCP2 cmfb cmd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.
 
 * Diode sets the sinks at 4 times the sensing branch
 XMCD cmfb cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
+
+* ------------------------------------------------------------------------------
+* Overload clamps
+* ------------------------------------------------------------------------------
+* While the bridge clips, the loop is open and the integrator would wind up
+* towards the rails. Each output is compared with the carrier ladder's taps
+* just outside the carrier (CLAMPH 0.675 VDD, CLAMPL 0.325 VDD), and past
+* them a switched 2.5 uA source feeds its summing node, so the OTA stays in
+* its loop and the output holds at the tap. Below the taps every switch is
+* off, so the clamps carry no current in normal operation.
+
+* tails, 0.26 uA each
+XMKTH   kth   nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 1/10 of the NMOS unit
+XMKTL   ktl   IBOTA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ 1/10 of the PMOS unit
+
+* high clamps, NMOS pairs on 0.675 VDD
+XMKHA   khxa  INTN  kth   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ INTN above CLAMPH pulls khxa low
+XMKHRA  khra  CLAMPH kth  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2.5 mV offset sigma
+XMKHLA  khra  khra  VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ mirror load
+XMKHMA  khxa  khra  VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ mirror load
+XMKHA2  khxb  INTP  kth   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ INTP above CLAMPH pulls khxb low
+XMKHRB  khrb  CLAMPH kth  VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2.5 mV offset sigma
+XMKHLB  khrb  khrb  VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ mirror load
+XMKHMB  khxb  khrb  VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ mirror load
+
+* low clamps, PMOS pairs on 0.325 VDD
+XMKLA   klxa  INTN  ktl   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ INTN below CLAMPL pulls klxa high
+XMKLRA  klra  CLAMPL ktl  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2.5 mV offset sigma
+XMKLLA  klra  klra  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ mirror load
+XMKLMA  klxa  klra  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ mirror load
+XMKLB   klxb  INTP  ktl   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ INTP below CLAMPL pulls klxb high
+XMKLRB  klrb  CLAMPL ktl  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2.5 mV offset sigma
+XMKLLB  klrb  klrb  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ mirror load
+XMKLMB  klxb  klrb  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ mirror load
+
+* switched sources into the summing nodes, one OTA bias unit each
+XMKSHA  kiha  IBOTA VDD   VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ 2.5 uA, holds 2.5 times full scale
+XMKWHA  sa    khxa  kiha  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ into sa lowers INTN
+XMKSHB  kihb  IBOTA VDD   VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ 2.5 uA
+XMKWHB  sb    khxb  kihb  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ into sb lowers INTP
+XMKSLA  kila  nbias VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 2.5 uA
+XMKWLA  sa    klxa  kila  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ out of sa raises INTN
+XMKSLB  kilb  nbias VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 2.5 uA
+XMKWLB  sb    klxb  kilb  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ out of sb raises INTP
 
 .ends rd_integrator

@@ -14,8 +14,8 @@ XSEQ   EN TEST CLK CLKBAD ON BEN RST MUTE SEN VDD VSS rd_sequencer
 * Loop
 * ------------------------------------------------------------------------------
 * Feedback from both bridge outputs: OUTP returns to the INN summing node
-XINT   INP INN OUTP OUTN INTP INTN VCM MUTE RST IBOTA ON VDD VSS rd_integrator
-XCAR   TRI CLK CLKBAD VCM IBCAR ON VDD VSS rd_carrier
+XINT   INP INN OUTP OUTN INTP INTN VCM CLAMPH CLAMPL MUTE RST IBOTA ON VDD VSS rd_integrator
+XCAR   TRI CLK CLKBAD VCM CLAMPH CLAMPL IBCAR ON VDD VSS rd_carrier
 XCMPP  INTP TRI CMPP IBCMP1 ON VDD VSS rd_pwm_comparator
 XCMPN  INTN TRI CMPN IBCMP2 ON VDD VSS rd_pwm_comparator
 XLEGP  CMPP OUTP BEN VDD VSS PVDD PVSS rd_bridge_leg
@@ -36,6 +36,8 @@ Cw_intp INTP VSS  50f
 Cw_intn INTN VSS  50f
 Cw_tri  TRI  VSS  50f
 Cw_vcm  VCM  VSS  50f
+Cw_clamph CLAMPH VSS 50f
+Cw_clampl CLAMPL VSS 50f
 Cw_cmpp CMPP VSS  20f
 Cw_cmpn CMPN VSS  20f
 Cw_clk  CLK  VSS  20f

@@ -306,7 +306,7 @@ at 20 kHz.
 9. Layout
 ---------
 
-rd_integrator is drawn whole by a gdstk script, 194 um by 475 um. The OTA half
+rd_integrator is drawn whole by a gdstk script, 194 um by 519.5 um. The OTA half
 sits above a channel of met3 tracks and the passive half (resistor arrays,
 Cint, common-mode capacitors) below it, both mirrored about one vertical axis.
 The OTA input pair is two rows of ABBA over BAAB, and the resistor strings

@@ -473,3 +473,26 @@ slow_hot the N output stays below the valley and the loop runs on the P leg
 alone. The output, gain and efficiency are unaffected, but the project row
 comparator_edges is unmet at slow_hot and stands on the pending list.
 
+37. Integrator wound up in overload
+-----------------------------------
+
+With the input at 1.5 times full scale the bridge clips, the loop opens and
+the integrator outputs ran towards the rails (INTP 1.68 V at tt after 10
+periods), so that after the input came back the output stayed at its rail for
+more than the 20 us that fullscale records (a recovery of 18.7 us or more at
+tt on the drawn blocks). A clamp at each output made of a diode-like device
+alone was rejected on paper: its exponential knee needs about 170 mV between
+the current that holds the overload and the leakage that full scale allows,
+while at 1.6 V full scale runs within 24 mV of the carrier's tip. Each output
+now has a comparator against a tap of the carrier's ladder just outside the
+carrier (0.675 VDD and 0.325 VDD) that switches a 2.5 uA bias unit into its
+summing node, so the OTA stays in its loop and the output holds at the tap.
+Recovery then reads 2.5 us at tt, 1.1 us at slow_hot and 2.1 us at fast_cold,
+with the full-scale gain, efficiency and quiescent current within 0.001,
+0.02 points and 0.4 uA of the runs without it. At slow_cold it reads 16.8 us,
+a lower bound: the one-period mean of the full-scale output already wanders
+up to 60 mV from its mean before the step (entry 36), so it cannot stay within
+28 mV. The first experiment, on the schematic carrier without its wire loads,
+showed an extra CLK edge and a dropped pulse some 8 us after the release; the
+drawn carrier shows neither.
+

@@ -443,12 +443,49 @@ for i in range(1, 3):
     DEVICES[f"MSA{i}"] = (NFET, 2.2, 8, 1, "ka", "cmfb", "VSS")
     DEVICES[f"MSB{i}"] = (NFET, 2.2, 8, 1, "kb", "cmfb", "VSS")
 
+# Overload clamps, A side on INTN and sa, B side on INTP and sb
+DEVICES.update({
+    "MKTH":    (NFET, 0.42, 8,    1, "kth",    "nbias",  "VSS"),
+    "MKTL":    (PFET, 2,    8,    1, "ktl",    "IBOTA",  "VDD"),
+    "MKHA":    (NLVT, 2,    2,    1, "khxa",   "INTN",   "kth"),
+    "MKHRA":   (NLVT, 2,    2,    1, "khra",   "CLAMPH", "kth"),
+    "MKHLA":   (PFET, 1,    2,    1, "khra",   "khra",   "VDD"),
+    "MKHMA":   (PFET, 1,    2,    1, "khxa",   "khra",   "VDD"),
+    "MKHA2":   (NLVT, 2,    2,    1, "khxb",   "INTP",   "kth"),
+    "MKHRB":   (NLVT, 2,    2,    1, "khrb",   "CLAMPH", "kth"),
+    "MKHLB":   (PFET, 1,    2,    1, "khrb",   "khrb",   "VDD"),
+    "MKHMB":   (PFET, 1,    2,    1, "khxb",   "khrb",   "VDD"),
+    "MKLA":    (PLVT, 4,    2,    1, "klxa",   "INTN",   "ktl"),
+    "MKLRA":   (PLVT, 4,    2,    1, "klra",   "CLAMPL", "ktl"),
+    "MKLLA":   (NFET, 0.5,  2,    1, "klra",   "klra",   "VSS"),
+    "MKLMA":   (NFET, 0.5,  2,    1, "klxa",   "klra",   "VSS"),
+    "MKLB":    (PLVT, 4,    2,    1, "klxb",   "INTP",   "ktl"),
+    "MKLRB":   (PLVT, 4,    2,    1, "klrb",   "CLAMPL", "ktl"),
+    "MKLLB":   (NFET, 0.5,  2,    1, "klrb",   "klrb",   "VSS"),
+    "MKLMB":   (NFET, 0.5,  2,    1, "klxb",   "klrb",   "VSS"),
+    "MKSHA":   (PFET, 20,   8,    1, "kiha",   "IBOTA",  "VDD"),
+    "MKWHA":   (PFET, 1,    0.15, 1, "sa",     "khxa",   "kiha"),
+    "MKSHB":   (PFET, 20,   8,    1, "kihb",   "IBOTA",  "VDD"),
+    "MKWHB":   (PFET, 1,    0.15, 1, "sb",     "khxb",   "kihb"),
+    "MKSLA":   (NFET, 2,    4,    1, "kila",   "nbias",  "VSS"),
+    "MKWLA":   (NFET, 0.5,  0.15, 1, "sa",     "klxa",   "kila"),
+    "MKSLB":   (NFET, 2,    4,    1, "kilb",   "nbias",  "VSS"),
+    "MKWLB":   (NFET, 0.5,  0.15, 1, "sb",     "klxb",   "kilb"),
+})
+
 # Rows from the bottom up: centre group, then left and right groups placed
-# outward from it. Right-hand devices are drawn mirrored.
+# outward from it. Right-hand devices are drawn mirrored. The clamps sit
+# just above the input pair, on the axis where the sa and sb trunks end, with
+# the switches into the summing nodes innermost; their shared tails take the
+# middle of each row.
 ROWS = [
     ("switch", [], ["MRSTA", "MREPA", "MMUTEA"], ["MRSTB", "MREPB", "MMUTEB"]),
     ("pair1", ["DN", "M1A1", "M1B1", "M1B2", "M1A2", "DN"], [], []),
     ("pair2", ["DN", "M1B3", "M1A3", "M1A4", "M1B4", "DN"], [], []),
+    ("clamp_n", ["MKTH"], ["MKWLA", "MKSLA", "MKHA", "MKHRA", "MKLMA", "MKLLA"],
+                          ["MKWLB", "MKSLB", "MKHA2", "MKHRB", "MKLMB", "MKLLB"]),
+    ("clamp_p", ["MKTL"], ["MKWHA", "MKSHA", "MKLA", "MKLRA", "MKHMA", "MKHLA"],
+                          ["MKWHB", "MKSHB", "MKLB", "MKLRB", "MKHMB", "MKHLB"]),
     ("nmos", ["MT1", "MT2", "MT3", "MSA1", "MSB1", "MSB2", "MSA2", "MT4", "MT5", "MT6"],
              ["MNCA", "MCM1", "MNB", "MNCT", "MOFFN", "MOFFM", "MMUTEIN"],
              ["MNCB", "MCM2", "MNPC", "MCD", "MNCD", "MOFFC", "MONIN"]),
@@ -456,25 +493,30 @@ ROWS = [
               "MPB3", "MPA4", "MPB4", "MPB5", "MPD2", "MPA5", "MPNC", "DP"], [], []),
     ("pmos", ["MCP1", "MCP2", "MCP3"], ["MCA", "MPCD", "MMUTEIP"], ["MCB", "MOFFP", "MONIP"]),
 ]
-PMOS_ROWS = ("fold", "pmos")
+WELLS     = [("clamp_p",), ("fold", "pmos")]    # rows of each n-well
+PMOS_ROWS = tuple(row for rows in WELLS for row in rows)
 GAP = 0.8          # diffusion to diffusion in a row
 
 # Met3 trunks, A half left of the axis and B half mirrored
 TRUNK_PITCH = 0.8
 TRUNK_LEFT  = ["sa", "ina", "repa", "INTN", "fa", "tail", "nbias", "vnc", "vpc",
-               "IBOTA", "cmd", "VDD", "MUTE", "RST"]
+               "IBOTA", "cmd", "VDD", "MUTE", "RST",
+               "khxa", "khra", "klxa", "klra"]
 TRUNK_RIGHT = ["sb", "inb", "repb", "INTP", "fb", "cmfb", "cmr", "cms", "VCM",
-               "mute_n", "on_n", "ON"]
+               "mute_n", "on_n", "ON", "CLAMPH", "CLAMPL",
+               "khxb", "khrb", "klxb", "klrb"]
 TRUNK_X = {"VSS": 0.0}
 for i, net in enumerate(TRUNK_LEFT):
     TRUNK_X[net] = -(i + 1) * TRUNK_PITCH
 for i, net in enumerate(TRUNK_RIGHT):
     TRUNK_X[net] = (i + 1) * TRUNK_PITCH
 
-PARTNER = {"sb": "sa", "inb": "ina", "repb": "repa", "INTP": "INTN", "fb": "fa", "kb": "ka"}
+PARTNER = {"sb": "sa", "inb": "ina", "repb": "repa", "INTP": "INTN", "fb": "fa", "kb": "ka",
+           "khxb": "khxa", "khrb": "khra", "klxb": "klxa", "klrb": "klra", "kihb": "kiha",
+           "kilb": "kila"}
 
 BOTTOM_PINS = ["sa", "sb", "ina", "inb", "repa", "repb", "INTP", "INTN", "cms", "VSS"]
-TOP_PINS    = ["VCM", "MUTE", "RST", "IBOTA", "ON", "VDD", "VSS"]
+TOP_PINS    = ["VCM", "CLAMPH", "CLAMPL", "MUTE", "RST", "IBOTA", "ON", "VDD", "VSS"]
 
 OTA_TRACK_PITCH = 0.6
 RING            = 0.6
@@ -549,12 +591,12 @@ def draw_ota(lib):
     # vertical stack
     tracks = {}       # (channel, net) -> y
     bases = {}        # row -> y of its diffusion
-    taps = {}
+    wells = []        # (low tap, high tap) of each n-well
     strips = []       # (y, row is PMOS)
     y = RING + PIN_ZONE
     for row, placed, sd_tracks, gate_tracks in plan:
-        if row == PMOS_ROWS[0]:
-            taps["low"] = y + 0.5
+        if any(row == rows[0] for rows in WELLS):
+            low = y + 0.5
             y += 1.8
         for net, i in sd_tracks.items():
             tracks[(row + ".sd", net)] = y + i * OTA_TRACK_PITCH
@@ -566,8 +608,10 @@ def draw_ota(lib):
         for net, i in gate_tracks.items():
             tracks[(row + ".g", net)] = y + i * OTA_TRACK_PITCH
         y += max(gate_tracks.values()) * OTA_TRACK_PITCH + 1.0
-    taps["high"] = y + 0.3
-    y += 1.0
+        if any(row == rows[-1] for rows in WELLS):
+            wells.append((low, y + 0.3))
+            # a well under further rows keeps their p-taps 0.3 um off its edge
+            y += 1.0 if row == plan[-1][0] else 1.8
     top = y + PIN_ZONE + RING
 
     # devices and their terminals
@@ -584,17 +628,17 @@ def draw_ota(lib):
             half = max(half, abs(x), abs(x + mos_width(l, fingers)))
     half = max(half, max(abs(v) for v in TRUNK_X.values())) + 3.0
 
-    # n-well and its taps
-    well_low = taps["low"] - 1.0
-    rect(cell, NWELL, -half + 1.4, well_low, half - 1.4, taps["high"] + 1.0)
-    for key in ("low", "high"):
-        tap_strip(cell, -half + 2.0, taps[key] - 0.3, half - 2.0, taps[key] + 0.3, NSDM, metal=True)
-        via(cell, TRUNK_X["VDD"], taps[key], VIA1, **OTA_VIA1)
-        via(cell, TRUNK_X["VDD"], taps[key], VIA2, **OTA_VIA2)
+    # n-wells and their taps
     side = half - 2.0
-    for x in (-side, side - 0.6):
-        tap_strip(cell, x, taps["low"] + 0.3, x + 0.6, taps["high"] - 0.3, NSDM, metal=True)
-    label(cell, MET1, "VDD", -half + 2.3, taps["low"])
+    for low, high in wells:
+        rect(cell, NWELL, -half + 1.4, low - 1.0, half - 1.4, high + 1.0)
+        for tap in (low, high):
+            tap_strip(cell, -half + 2.0, tap - 0.3, half - 2.0, tap + 0.3, NSDM, metal=True)
+            via(cell, TRUNK_X["VDD"], tap, VIA1, **OTA_VIA1)
+            via(cell, TRUNK_X["VDD"], tap, VIA2, **OTA_VIA2)
+        for x in (-side, side - 0.6):
+            tap_strip(cell, x, low + 0.3, x + 0.6, high - 0.3, NSDM, metal=True)
+    label(cell, MET1, "VDD", -half + 2.3, wells[-1][0])
 
     # row taps, li only, so that row metal crosses them; latch-up asks for
     # a tap within 15 um of every diffusion
@@ -627,7 +671,7 @@ def draw_ota(lib):
     # trunks and pins
     pins = {}
     bottom_stop, top_stop = RING + 1.0, top - RING - 1.0
-    reach["VDD"] += [taps["low"], taps["high"]]
+    reach["VDD"] += [tap for well in wells for tap in well]
     for net in BOTTOM_PINS:
         reach[net].append(bottom_stop)
     for net in TOP_PINS:
@@ -653,8 +697,8 @@ def draw_ota(lib):
 # Top cell
 # ==============================================================================
 # Ports in the schematic's order
-PORTS = ["INP", "INN", "FBP", "FBN", "INTP", "INTN", "VCM", "MUTE", "RST",
-         "IBOTA", "ON", "VDD", "VSS"]
+PORTS = ["INP", "INN", "FBP", "FBN", "INTP", "INTN", "VCM", "CLAMPH", "CLAMPL",
+         "MUTE", "RST", "IBOTA", "ON", "VDD", "VSS"]
 
 # One met3 track a row in the channel between the passive half (below) and the
 # OTA half (above), bottom first. The A and B nets of a pair share a track on

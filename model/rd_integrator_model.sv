@@ -43,6 +43,10 @@ module rd_integrator_model (
   real offset     = 0.0;        // OTA input offset, sa minus sb
   real dt         = 10e-9;
   integer limits  = 1;          // 0 turns the output limits off
+  real clamp_high = 0.675;      // overload clamp taps, fractions of vdd
+  real clamp_low  = 0.325;
+  real clamp_i    = 2.5e-6;     // switched into a summing node past a tap
+  integer clamps  = 1;          // 0 turns the overload clamps off
   integer cm_path = 1;          // 0 holds the output common mode at VCM
 
   // ---------------------------------------------------------------------------
@@ -59,7 +63,7 @@ module rd_integrator_model (
 
   always @(step_integrate) begin : advance
     real g_in, g_fb, g_rst, g_rep, g_m, x, a11, a12, a21, a22, b1, b2, det, k, c;
-    real kx, cx, vin_d, vin_c, vfb_d, vfb_c, p, n;
+    real kx, cx, vin_d, vin_c, vfb_d, vfb_c, p, n, ia, ib;
 
     intp_start = intp;
     intn_start = intn;
@@ -76,6 +80,17 @@ module rd_integrator_model (
       vfb_d = outp_mean - outn_mean;
       vfb_c = 0.5 * (outp_mean + outn_mean);
 
+      // overload clamps, decided on the outputs at the start of the step:
+      // current into sa lowers INTN, into sb lowers INTP
+      ia = 0.0;
+      ib = 0.0;
+      if (clamps) begin
+        if (intn > clamp_high * vdd) ia = clamp_i;
+        else if (intn < clamp_low * vdd) ia = -clamp_i;
+        if (intp > clamp_high * vdd) ib = clamp_i;
+        else if (intp < clamp_low * vdd) ib = -clamp_i;
+      end
+
       // OTA current compresses towards imax, taken as a secant over the step
       x = sd + offset;
       g_m = (imax <= 0.0 || x == 0.0) ? gm : imax * $tanh(gm * x / imax) / x;
@@ -85,7 +100,7 @@ module rd_integrator_model (
       c   = (tau_ota * id + dt * g_m * offset) / (tau_ota + dt);
       a11 = cint + ccm + dt * (g_in + g_fb + g_rst + 2.0 * g_rep);
       a12 = cint + dt * g_rst;
-      b1  = (cint + ccm) * sd + cint * od + dt * (g_in * vin_d - g_fb * vfb_d);
+      b1  = (cint + ccm) * sd + cint * od + dt * (g_in * vin_d - g_fb * vfb_d + ia - ib);
       a21 = cint - 2.0 * dt * k + dt * g_rst;
       a22 = cint + cout + dt * (gout + g_rst);
       b2  = cint * sd + (cint + cout) * od + 2.0 * dt * c;
@@ -100,7 +115,8 @@ module rd_integrator_model (
         cx  = tau_cm * xc / (tau_cm + dt) - kx * vcm;
         a11 = cint + ccm + dt * (g_in + g_fb + g_rst);
         a12 = -cint - dt * g_rst;
-        b1  = (cint + ccm) * sc - cint * oc + dt * (g_in * vin_c + g_fb * vfb_c);
+        b1  = (cint + ccm) * sc - cint * oc + dt * (g_in * vin_c + g_fb * vfb_c
+                                                   + 0.5 * (ia + ib));
         a21 = -cint - dt * g_rst;
         a22 = cint + cout + dt * (g_rst + gcm * kx);
         b2  = -cint * sc + (cint + cout) * oc - dt * gcm * cx;

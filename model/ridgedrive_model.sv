@@ -123,6 +123,10 @@ module ridgedrive_model (
     else if (name == "ota_out_high") integrator.out_high = value;
     else if (name == "ota_offset") integrator.offset = value;
     else if (name == "ota_limits") integrator.limits = $rtoi(value);
+    else if (name == "clamp_high_over_vdd") integrator.clamp_high = value;
+    else if (name == "clamp_low_over_vdd") integrator.clamp_low = value;
+    else if (name == "clamp_current") integrator.clamp_i = value;
+    else if (name == "clamps") integrator.clamps = $rtoi(value);
     else if (name == "cmfb_gm") integrator.gcm = value;
     else if (name == "cmfb_tau") integrator.tau_cm = value;
     else if (name == "cm_path") integrator.cm_path = $rtoi(value);

@@ -38,7 +38,12 @@ BOP   intp_s 0 V = {half} + v(y)/2 + v(z) + v(za)
 BON   intn_s 0 V = {half} - v(y)/2 + v(z) + v(za)
 VAP   intp_s intp 0
 VAN   intn_s intn 0
-XDUT  inp inn fbp fbn intp intn vcms mute rst ibota on vdd 0 rd_integrator
+* carrier ladder taps for the overload clamps, through their own resistance
+VCLH  clamph_s 0 {{0.675*{vdd}}}
+RCLH  clamph_s clamph 86k
+VCLL  clampl_s 0 {{0.325*{vdd}}}
+RCLL  clampl_s clampl 86k
+XDUT  inp inn fbp fbn intp intn vcms clamph clampl mute rst ibota on vdd 0 rd_integrator
 * comparator input gates, as in the loop
 CLP   intp 0 50f
 CLN   intn 0 50f

@@ -23,6 +23,13 @@ WATCHDOG_PERIODS = 4.5         # blk_carrier_edge read 4.1 to 7.4 periods over c
 OVERDRIVE = 0.02               # blk_pwm_comparator tips pass the input by 20 mV
 STEP = 10e-9
 
+# Overload clamps of rd_integrator: the carrier ladder taps they compare with
+# (13 and 27 units of 40 from the top) and the switched bias unit; they act
+# only while the bridge clips, so design values stand in for a bench
+CLAMP_HIGH_OVER_VDD = 27 / 40
+CLAMP_LOW_OVER_VDD = 13 / 40
+CLAMP_CURRENT = 2.5e-6
+
 CARRIER_FIGURES = ["frequency_khz", "tri_min_over_vdd", "tri_max_over_vdd", "vcm_over_vdd",
                    "first_clk_rise_us"]
 COMPARATOR_FIGURES = ["bottom_delay_rise_ns", "bottom_delay_fall_ns", "middle_delay_rise_ns",
@@ -68,6 +75,9 @@ def derive(figures, vdd):
         "ota_gout": ota["ota_gout_s"],
         "ota_out_low": vcm - ota["ota_span_v"] / 2,
         "ota_out_high": vcm + ota["ota_span_v"] / 2,
+        "clamp_high_over_vdd": CLAMP_HIGH_OVER_VDD,
+        "clamp_low_over_vdd": CLAMP_LOW_OVER_VDD,
+        "clamp_current": CLAMP_CURRENT,
         "cmfb_gm": ota["cmfb_gm_s"],
         "cmfb_tau": 1 / (2 * math.pi * ota["cmfb_pole_hz"]),
         "carrier_frequency": carrier["frequency_khz"] * 1e3,
@@ -110,6 +120,7 @@ TYPICAL = {
     "rrep": 101.1e3, "rfb": 402.6e3, "rrst": 4016.0, "cint": 12.58e-12, "ccm": 44.96e-12,
     "cout_int": 0.2e-12, "ota_gm": 76.05e-6, "ota_imax": 5.228e-6, "ota_gout": 0.527e-6,
     "ota_out_low": 0.127, "ota_out_high": 1.674, "cmfb_gm": 52.71e-6, "cmfb_tau": 82.9e-9,
+    "clamp_high_over_vdd": 0.675, "clamp_low_over_vdd": 0.325, "clamp_current": 2.5e-6,
     "carrier_frequency": 401.0e3, "carrier_low_over_vdd": 0.3473,
     "carrier_high_over_vdd": 0.6528, "carrier_first_rise": 0.0, "carrier_watchdog": 4.5,
     "comparator_level_bottom": 0.65, "comparator_level_top": 1.15,

@@ -318,6 +318,27 @@ def test_model_runs_the_enable_sequence(tmp_path):
     assert np.all(record["clkbad"][record["time"] > 10e-6] == 0)
 
 
+@pytest.mark.parametrize("clamps", [1, 0])
+def test_model_clamps_hold_the_integrator_in_overload(tmp_path, clamps):
+    # 1.5 times full scale from EN on: the bridge clips, and with the clamps the
+    # outputs stay within the switched current's ripple of the ladder taps
+    from rdmodel import model
+    params = {**parameters.derive(block_figures(), VDD), "clamps": clamps}
+    path = tmp_path / "model.params"
+    parameters.write_parameters(path, params)
+    runner = model.build(tmp_path, "icarus")
+    record = model.run(runner, tmp_path, path, "over", stop=90e-6, en_at=5e-6, sample=50e-9,
+                       offset=1.5 * 0.35)
+    late = record["time"] > 80e-6
+    high, low = 0.675 * VDD, 0.325 * VDD
+    if clamps:
+        assert np.max(record["intp"][late]) < high + 0.01
+        assert np.min(record["intn"][late]) > low - 0.01
+    else:
+        assert np.max(record["intp"][late]) > high + 0.1
+        assert np.min(record["intn"][late]) < low - 0.1
+
+
 def test_model_refuses_unknown_parameter(tmp_path):
     from rdmodel import model
     path = tmp_path / "bad.params"

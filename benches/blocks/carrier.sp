@@ -16,7 +16,10 @@ Ibias      IBCAR   0      PWL(0 0 5u 0 5.1u 5u)
 *------------------------------------------------------------------------------
 * Device under test and loads
 *------------------------------------------------------------------------------
-Xdut       TRI CLK CLKBAD VCM IBCAR ON VDD 0 rd_carrier
+Xdut       TRI CLK CLKBAD VCM CLAMPH CLAMPL IBCAR ON VDD 0 rd_carrier
+* the overload clamps' comparator gates in rd_integrator
+Cclamph    CLAMPH  0      10f
+Cclampl    CLAMPL  0      10f
 
 * TRI drives both PWM comparators, as at the top level. Their inputs sit at
 * VDD/2 as the integrator outputs do at idle, and they take IBCMP as IBCAR is

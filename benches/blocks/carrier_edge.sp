@@ -29,7 +29,10 @@ Rhold      hold_r  hold   10k
 *------------------------------------------------------------------------------
 * Device under test and loads
 *------------------------------------------------------------------------------
-Xdut       TRI CLK CLKBAD VCM IBCAR ON VDD 0 rd_carrier
+Xdut       TRI CLK CLKBAD VCM CLAMPH CLAMPL IBCAR ON VDD 0 rd_carrier
+* the overload clamps' comparator gates in rd_integrator
+Cclamph    CLAMPH  0      10f
+Cclampl    CLAMPL  0      10f
 
 * TRI drives both PWM comparators, as at the top level. Their inputs sit at
 * VDD/2 as the integrator outputs do at idle, and they take IBCMP as IBCAR is

@@ -19,7 +19,12 @@ BFN fbnd 0 V = max(0, min({vdd}, {vdd/2} + (1/0.3)*(v(intn) - {vdd/2})))
 VIP fbpd fbp dc 0 ac 0.5
 VIN fbnd fbn dc 0 ac 0.5 180
 
-XDUT inp inn fbp fbn intp intn vcms mute rst ibota on vdd 0 rd_integrator
+* carrier ladder taps for the overload clamps, through their own resistance
+VCLH  clamph_s 0 {0.675*vdd}
+RCLH  clamph_s clamph 86k
+VCLL  clampl_s 0 {0.325*vdd}
+RCLL  clampl_s clampl 86k
+XDUT inp inn fbp fbn intp intn vcms clamph clampl mute rst ibota on vdd 0 rd_integrator
 CLP intp 0 120f
 CLN intn 0 120f
 

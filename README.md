@@ -42,8 +42,8 @@ one of the kit's precision widths (1.41 um, or 0.35 um for the 100 kohm units).
 
 | Cell | Contents |
 |---|---|
-| rd_integrator | res_high_po array (Rin, Rfb, test replica, units w = 1.41 l = 42.5), mute switches at the summing nodes, folded-cascode OTA with nfet_01v8_lvt inputs and resistive-sense CMFB, cap_mim_m3_1 Cint of 12.5 pF, 50 pF lvt MOS common-mode capacitors, reset switches. Drawn (section 3) |
-| rd_carrier | current-steered integrator on four MIM units, window comparator (PMOS pair low, NMOS pair high), NOR latch, VDD ladder for thresholds and VCM, clock watchdog with bias-loss check. Drawn (section 3) |
+| rd_integrator | res_high_po array (Rin, Rfb, test replica, units w = 1.41 l = 42.5), mute switches at the summing nodes, folded-cascode OTA with nfet_01v8_lvt inputs and resistive-sense CMFB, cap_mim_m3_1 Cint of 12.5 pF, 50 pF lvt MOS common-mode capacitors, reset switches, overload clamps (a comparator at each output against the carrier ladder's taps CLAMPH and CLAMPL, switching a 2.5 uA bias unit into its summing node). Drawn (section 3) |
+| rd_carrier | current-steered integrator on four MIM units, window comparator (PMOS pair low, NMOS pair high), NOR latch, VDD ladder for thresholds, VCM and the clamp taps CLAMPH (0.675 VDD) and CLAMPL (0.325 VDD), clock watchdog with bias-loss check. Drawn (section 3) |
 | rd_pwm_comparator | continuous comparator with nfet_01v8_lvt and pfet_01v8_lvt pairs in parallel, one a leg. Drawn (section 3) |
 | rd_leg_control | command gate, non-overlap logic with immediate blocking, both dead-time RC delays, on VDD and VSS; one a leg. Drawn (section 3) |
 | rd_leg_driver | tapered driver chains and the switch pair (2 ohm NMOS, 3 ohm PMOS), on PVDD and PVSS; one a leg. Drawn (section 3) |
@@ -63,7 +63,7 @@ is `doc/datasheet.rst` and the production test is `doc/tester_procedure.rst`.
 
 rd_integrator is drawn whole by `layout/rd_integrator.py` (gdstk), which
 `make layout` runs into `build/layout/rd_integrator.gds`. No GDS is committed.
-The cell is 194 um by 475 um (92085 um2). The OTA half sits above a channel
+The cell is 194 um by 519.5 um (100780 um2). The OTA half sits above a channel
 of met3 tracks, and the passive half (resistor arrays, Cint, common-mode
 capacitors, CMFB sense resistors and their bypass MIMs) below it. Both halves
 are mirrored about one vertical axis, and the A and B nets of each pair share
@@ -81,6 +81,7 @@ The matched groups are arranged as follows.
 | CMFB sense resistors | 20 + 20 res_high_po w = 0.35 l = 100 | one row, ABBA, a dummy at each end |
 | Cint | 4 + 4 MIM units of 39.5 um | ABBA over BAAB |
 | Common-mode capacitors | 12 + 12 lvt MOS, 2 fingers of w = 20 l = 12.5 each | mirrored about the axis |
+| Overload clamps | 4 comparators, 4 switched bias units | two rows on the axis above the input pair, the INTN and sa clamps on the A side mirrored to the INTP and sb clamps on the B side, the switches into the summing nodes innermost |
 
 The odd Rin unit count leaves each Rin string's centroid 1/18 of the 62 um row
 pitch off the array centre in y, in opposite directions for A and B. Cint has
