@@ -321,3 +321,36 @@ iterations a period with the drawn stages, and testpin at trtol 1 is
 unchanged within 0.6%, both within the 15% allowed. Magic's netlist without
 the reduction took 63 s to 67 s of transient time for ten periods of the
 driver cell alone, against 2.7 s to 4.3 s for the reduced netlist.
+
+8. The drawn modulator blocks
+-----------------------------
+
+rd_pwm_comparator, rd_carrier, rd_leg_control and rd_bias are simulated from
+their capacitance extractions in every whole-circuit bench, those of the
+comparator, the carrier and the bias bank with the fingers of each device
+merged by ``rdpex.reduce`` (65 to 32 MOSFETs a comparator, 119 to 94 in the
+carrier, 19 to 12 in the bias bank). Without the reduction the idle deck took
+4324 equations against 3862, and 9.3% more timepoints and 8.8% more
+iterations a period than on the blocks' schematics. ``make profile`` at tt
+(variants xtrtol7 and testpin_trtol1, each also with the four blocks taken
+from their schematics, ``_schematic_mod``) was then run on commit 91b3ae2
+with the overload clamps in rd_integrator, beside other simulations, so the
+CPU seconds are given only as seen. The counts a period are given in the
+table below. The schematics are those of the drawn blocks, without their old
+estimated wire loads.
+
+======================== ============ ========== ========== ========== ========
+Variant, tt              Netlist      Timepoints Rejected   Iterations CPU (s)
+======================== ============ ========== ========== ========== ========
+xtrtol7 (idle)           schematic    322.8      26.7       1270       2.21
+xtrtol7 (idle)           drawn        332.9      28.8       1308       2.62
+testpin_trtol1           schematic    1228       295.0      4866       8.28
+testpin_trtol1           drawn        1260       318.7      4982       9.65
+======================== ============ ========== ========== ========== ========
+
+The idle deck takes 3.1% more timepoints and 3.0% more iterations a period
+with the four blocks drawn, and testpin 2.6% and 2.4%, within the 5% allowed.
+The equations are 3978 against 4006. The CPU seconds a period, as seen, rose
+by 15% to 19%, since the extractions carry about 1200 capacitors more than
+the schematics; the clean-clone CI run in the README gives the cost as CI
+sees it.
