@@ -471,7 +471,13 @@ its valley. The integrator outputs' common mode sits about 16 mV (tt) below
 the carrier's middle, from the bridge's in-phase edges through the CMFB, so at
 slow_hot the N output stays below the valley and the loop runs on the P leg
 alone. The output, gain and efficiency are unaffected, but the project row
-comparator_edges is unmet at slow_hot and stands on the pending list.
+comparator_edges is unmet at slow_hot and stands on the pending list. At
+slow_cold the N leg makes no edge in most periods and pulses in the others,
+and at fast_cold single pulses of either leg drop or merge, so there too the
+row is missed and the one-period mean of the full-scale output wanders by 33 mV
+(slow_cold) and 49 mV (fast_cold) from its window mean, against 11 mV to
+13 mV at tt and slow_hot (fullscale at the four corners on the drawn blocks
+with the repeatable layouts of entry 38).
 
 37. Integrator wound up in overload
 -----------------------------------
@@ -496,3 +502,21 @@ up to 60 mV from its mean before the step (entry 36), so it cannot stay within
 showed an extra CLK edge and a dropped pulse some 8 us after the release; the
 drawn carrier shows neither.
 
+
+38. Layout scripts that drew a different cell each run
+------------------------------------------------------
+
+layout/rd_bias.py took its nets from a set, and layout/rd_carrier.py ordered
+trunks of equal rank and equal terminal count as a set gave them, so the
+order of Python's string hashing, new in every process, moved trunks and
+port pins between runs (IBIAS and ON swapped places; five carrier trunks
+moved by 0.8 um). Each passed DRC and LVS in whatever order it drew, so no
+check saw it. Both now sort their nets by name after their own keys, and
+tests/test_layout_repeat.py draws every cell under two hash seeds and
+compares every shape and label. Sorting by name alone put bias_ok in the
+trunk slot nearer the axis and high_out1, the high window comparator's slow
+output, beside it, and the drawn carrier then ran at 498.8 kHz at fast_cold
+(core_carrier) against 415.5 kHz with the two the other way round, which is
+the order of the draw that the earlier runs had. The carrier's script now
+takes nets of equal rank in reverse name order, which gives that
+arrangement; why the swap moves the frequency so far was not found.

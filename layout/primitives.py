@@ -321,6 +321,71 @@ def mim_unit(cell, x, y, side, pitch=0.8):
 
 
 # ==============================================================================
+# Rows, tracks and trunks
+# ==============================================================================
+def finger_nets(device, mirrored=False):
+    """Net of each source and drain strip of a device given as (kind, w, l,
+    fingers, drain, gate, source), from the left or, mirrored, from the right."""
+    _, _, _, fingers, drain, _, source = device
+    nets = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
+    return nets[::-1] if mirrored else nets
+
+
+def place_row(widths, center, left, right, gap, axis_gap):
+    """x of each device's left edge, with its mirror flag: the centre group
+    on the axis, the left and right groups outward from it, the right ones
+    mirrored. A row with no centre group keeps axis_gap either side of the
+    axis."""
+    total = sum(widths[n] for n in center) + gap * max(0, len(center) - 1)
+    placed = []
+    x = -total / 2
+    for n in center:
+        placed.append((n, x, False))
+        x += widths[n] + gap
+    edge = total / 2 + gap if center else axis_gap
+    for n in left:
+        placed.append((n, -edge - widths[n], False))
+        edge += widths[n] + gap
+    edge = total / 2 + gap if center else axis_gap
+    for n in right:
+        placed.append((n, edge, True))
+        edge += widths[n] + gap
+    return placed
+
+
+def pack_tracks(spans, gap):
+    """Track index of each net, nets sharing a track where they do not meet."""
+    ends = []
+    index = {}
+    for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for i, end in enumerate(ends):
+            if end + gap < lo:
+                index[net], ends[i] = i, hi
+                break
+        else:
+            index[net] = len(ends)
+            ends.append(hi)
+    return index
+
+
+def place_trunks(wanted, pitch, limit, fixed=None, order=abs):
+    """x of each trunk, near its wish, pitch from every other and within
+    limit of the axis; nets take their places in the order given."""
+    placed = dict(fixed or {})
+    for net, x in sorted(wanted.items(), key=lambda item: order(item[1])):
+        for step in range(400):
+            for candidate in (x + step * 0.1, x - step * 0.1):
+                candidate = round(candidate, 2)
+                if abs(candidate) < limit and \
+                        all(abs(candidate - other) >= pitch for other in placed.values()):
+                    placed[net] = candidate
+                    break
+            if net in placed:
+                break
+    return placed
+
+
+# ==============================================================================
 # LEF abstract
 # ==============================================================================
 # Routing layers of the kit's technology LEF and the GDS layer of each

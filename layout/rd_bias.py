@@ -4,8 +4,8 @@
 # ==============================================================================
 import gdstk
 
-from primitives import (MET1, MET2, MET3, NSDM, VIA1, VIA2, label, mos, rect, tap_strip, via,
-                        write_cell)
+from primitives import (MET1, MET2, MET3, NSDM, VIA1, VIA2, label, mos, pack_tracks, place_trunks,
+                        rect, tap_strip, via, write_cell)
 
 # ==============================================================================
 # Devices
@@ -47,40 +47,6 @@ EDGE = (len(ROW_HALF) - 0.5) * ROW_PITCH + MIRROR_HALF + 0.6
 
 
 # ==============================================================================
-# Channels and trunks
-# ==============================================================================
-def pack(spans):
-    """Track index of each net, nets sharing a track where they do not meet."""
-    ends = []
-    index = {}
-    for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for i, end in enumerate(ends):
-            if end + TRACK_GAP < lo:
-                index[net], ends[i] = i, hi
-                break
-        else:
-            index[net] = len(ends)
-            ends.append(hi)
-    return index
-
-
-def place_trunks(wanted):
-    """x of each trunk, near its wish and TRUNK_PITCH from every other."""
-    placed = {}
-    for net, x in sorted(wanted.items(), key=lambda item: abs(item[1])):
-        for step in range(400):
-            for candidate in (x + step * 0.1, x - step * 0.1):
-                candidate = round(candidate, 2)
-                if abs(candidate) < EDGE - 1.0 and \
-                        all(abs(candidate - other) >= TRUNK_PITCH for other in placed.values()):
-                    placed[net] = candidate
-                    break
-            if net in placed:
-                break
-    return placed
-
-
-# ==============================================================================
 # Top cell
 # ==============================================================================
 def draw(lib):
@@ -115,12 +81,12 @@ def draw(lib):
 
     # trunks: nets in two channels or on a pin at the top
     wanted = {}
-    for net in {n for channel in terminals.values() for n in channel}:
+    for net in sorted({n for channel in terminals.values() for n in channel}):
         seen = [c for c in terminals if net in terminals[c]]
         if net in PORTS_TOP or len(seen) > 1:
             xs = sorted(x for c in seen for x in terminals[c][net])
             wanted[net] = xs[len(xs) // 2] if net != "IBIAS" else 0.0
-    trunk_x = place_trunks(wanted)
+    trunk_x = place_trunks(wanted, TRUNK_PITCH, EDGE - 1.0)
 
     spans, tracks = {}, {}
     for name, channel in terminals.items():
@@ -128,7 +94,7 @@ def draw(lib):
         for net, xs in channel.items():
             xs = xs + ([trunk_x[net]] if net in trunk_x else [])
             spans[name][net] = (min(xs) - 0.2, max(xs) + 0.2)
-        tracks[name] = pack(spans[name])
+        tracks[name] = pack_tracks(spans[name], TRACK_GAP)
 
     # --------------------------------------------------------------------------
     # Vertical plan from the VSS rail

@@ -5,8 +5,8 @@
 import gdstk
 
 from primitives import (LI, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RPM, VIA1, VIA2, VIA3,
-                        label, mim_unit, mos, mos_width, rect, resistor_unit, tap_ring, tap_strip,
-                        via, via_stack, write_cell)
+                        finger_nets, label, mim_unit, mos, mos_width, place_row, rect,
+                        resistor_unit, tap_ring, tap_strip, via, via_stack, write_cell)
 
 NLVT, NFET = "nfet_01v8_lvt", "nfet_01v8"
 PLVT, PFET = "pfet_01v8_lvt", "pfet_01v8"
@@ -119,6 +119,8 @@ DEVICES = {
     "DP_MIRROR":        (PLVT, 8,    2,     1, "VDD",         "VDD",          "VDD"),
 }
 
+WIDTHS = {name: mos_width(device[2], device[3]) for name, device in DEVICES.items()}
+
 # Rows from the bottom up: centre group, then left and right groups placed
 # outward from it. Right-hand devices are drawn mirrored. The window
 # comparators' pairs sit ABBA on the axis, where TRI comes up on its trunk,
@@ -173,36 +175,9 @@ MOS_VIA1 = {"lower": (0.26, 0.32), "upper": (0.32, 0.26)}
 MOS_VIA2 = {"lower": (0.37, 0.30), "upper": (0.40, 0.40)}
 
 
-def columns_of(name, mirrored):
-    kind, w, l, fingers, drain, gate, source = DEVICES[name]
-    nets = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
-    return nets[::-1] if mirrored else nets
-
-
-def place(center, left, right):
-    """x of each device's left edge, with its mirror flag. Rows with no centre
-    group keep clear of TRI's trunk on the axis."""
-    widths = {n: mos_width(DEVICES[n][2], DEVICES[n][3]) for n in center + left + right}
-    total = sum(widths[n] for n in center) + GAP * max(0, len(center) - 1)
-    placed = []
-    x = -total / 2
-    for n in center:
-        placed.append((n, x, False))
-        x += widths[n] + GAP
-    edge = total / 2 + GAP if center else TRI_CLEARANCE
-    for n in left:
-        placed.append((n, -edge - widths[n], False))
-        edge += widths[n] + GAP
-    edge = total / 2 + GAP if center else TRI_CLEARANCE
-    for n in right:
-        placed.append((n, edge, True))
-        edge += widths[n] + GAP
-    return placed
-
-
 def track_order(nets):
     rank = {net: (0 if net in FIRST_TRACK else 2 if net in LAST_TRACK else 1) for net in nets}
-    return {net: i for i, net in enumerate(sorted(nets, key=lambda n: rank[n]))}
+    return {net: i for i, net in enumerate(sorted(nets, key=lambda n: (rank[n], n)))}
 
 
 def trunk_slots(terminals, fixed, pins, reach):
@@ -217,7 +192,12 @@ def trunk_slots(terminals, fixed, pins, reach):
         seen.setdefault(net, set()).add(channel)
     needed = {net for net, chans in seen.items() if len(chans) > 1} | set(pins) | set(fixed)
     slots = dict(fixed)
-    for net in sorted(needed - set(fixed), key=lambda n: -len(channels.get(n, []))):
+    # Nets with equal terminal counts go in reverse name order. The order sets
+    # which of high_out1 (the high comparator's slow output) and bias_ok takes
+    # the slot nearer the axis, and with bias_ok there the carrier ran at
+    # 499 kHz at fast_cold against 416 kHz
+    for net in sorted(sorted(needed - set(fixed), reverse=True),
+                      key=lambda n: -len(channels.get(n, []))):
         xs = channels.get(net, [0.0])
         target = sum(xs) / len(xs)
         options = [k * TRUNK_PITCH for k in range(-int(reach / TRUNK_PITCH), int(reach / TRUNK_PITCH) + 1)]
@@ -235,10 +215,10 @@ def draw_mos(lib, fixed, straps, half_min):
 
     plan = []
     for row, center, left, right in ROWS:
-        placed = place(center, left, right)
+        placed = place_row(WIDTHS, center, left, right, GAP, TRI_CLEARANCE)
         sd_nets, gate_nets = [], []
         for name, x, mirrored in placed:
-            for net in columns_of(name, mirrored):
+            for net in finger_nets(DEVICES[name], mirrored):
                 if net not in sd_nets:
                     sd_nets.append(net)
             if DEVICES[name][5] not in gate_nets:
@@ -276,7 +256,7 @@ def draw_mos(lib, fixed, straps, half_min):
         for name, x, mirrored in placed:
             kind, w, l, fingers, drain, gate, source = DEVICES[name]
             unit = mos(cell, x, bases[row], w, l, kind, fingers)
-            for cx, net in zip(unit["columns"], columns_of(name, mirrored)):
+            for cx, net in zip(unit["columns"], finger_nets(DEVICES[name], mirrored)):
                 terminals.setdefault((row + ".sd", net), []).append((cx, unit["bottom"]))
             terminals.setdefault((row + ".g", gate), []).append(unit["gate"])
             extent = max(extent, abs(x), abs(x + mos_width(l, fingers)))

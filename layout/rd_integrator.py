@@ -5,9 +5,9 @@
 
 import gdstk
 
-from primitives import (CUT, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM,
-                        NWELL, POLY, PSDM, RPM, VIA1, VIA2, VIA3, centre, cuts, gates,
-                        implanted, label, mim_unit, mos, mos_width, rect, resistor_unit,
+from primitives import (CUT, DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL,
+                        POLY, PSDM, RPM, VIA1, VIA2, VIA3, centre, cuts, finger_nets, gates,
+                        implanted, label, mim_unit, mos, mos_width, place_row, rect, resistor_unit,
                         tap_ring, tap_strip, via, wire, write_cell)
 
 # ==============================================================================
@@ -473,6 +473,8 @@ DEVICES.update({
     "MKWLB":   (NFET, 0.5,  0.15, 1, "sb",     "klxb",   "kilb"),
 })
 
+WIDTHS = {name: mos_width(device[2], device[3]) for name, device in DEVICES.items()}
+
 # Rows from the bottom up: centre group, then left and right groups placed
 # outward from it. Right-hand devices are drawn mirrored. The clamps sit
 # just above the input pair, on the axis where the sa and sb trunks end, with
@@ -527,32 +529,6 @@ OTA_VIA1 = {"lower": (0.26, 0.32), "upper": (0.32, 0.26)}
 OTA_VIA2 = {"lower": (0.37, 0.30), "upper": (0.40, 0.40)}
 
 
-def columns_of(name, mirrored):
-    kind, w, l, fingers, drain, gate, source = DEVICES[name]
-    nets = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
-    return nets[::-1] if mirrored else nets
-
-
-def place(center, left, right):
-    """x of each device's left edge, with its mirror flag."""
-    widths = {n: mos_width(DEVICES[n][2], DEVICES[n][3]) for n in center + left + right}
-    total = sum(widths[n] for n in center) + GAP * max(0, len(center) - 1)
-    placed = []
-    x = -total / 2
-    for n in center:
-        placed.append((n, x, False))
-        x += widths[n] + GAP
-    edge = total / 2 + GAP if center else GAP / 2
-    for n in left:
-        placed.append((n, -edge - widths[n], False))
-        edge += widths[n] + GAP
-    edge = total / 2 + GAP if center else GAP / 2
-    for n in right:
-        placed.append((n, edge, True))
-        edge += widths[n] + GAP
-    return placed
-
-
 def assign(spans):
     """Track index of each net. A B-half net takes its A partner's track
     where the two do not overlap, so the pair is routed as mirror images."""
@@ -578,11 +554,11 @@ def draw_ota(lib):
     # tracks of each channel
     plan = []
     for row, center, left, right in ROWS:
-        placed = place(center, left, right)
+        placed = place_row(WIDTHS, center, left, right, GAP, GAP / 2)
         sd_spans, gate_spans = {}, {}
         for name, x, mirrored in placed:
             right_edge = x + mos_width(DEVICES[name][2], DEVICES[name][3])
-            channels = [(sd_spans, net) for net in columns_of(name, mirrored)]
+            channels = [(sd_spans, net) for net in finger_nets(DEVICES[name], mirrored)]
             for spans, net in channels + [(gate_spans, DEVICES[name][5])]:
                 lo, hi = spans.get(net, (x, right_edge))
                 spans[net] = (min(lo, x), max(hi, right_edge))
@@ -622,7 +598,7 @@ def draw_ota(lib):
         for name, x, mirrored in placed:
             kind, w, l, fingers, drain, gate, source = DEVICES[name]
             unit = mos(cell, x, base, w, l, kind, fingers)
-            for cx, net in zip(unit["columns"], columns_of(name, mirrored)):
+            for cx, net in zip(unit["columns"], finger_nets(DEVICES[name], mirrored)):
                 terminals.setdefault((row + ".sd", net), []).append((cx, unit["bottom"]))
             terminals.setdefault((row + ".g", gate), []).append(unit["gate"])
             half = max(half, abs(x), abs(x + mos_width(l, fingers)))

@@ -4,8 +4,9 @@
 # ==============================================================================
 import gdstk
 
-from primitives import (MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RPM, VIA1, VIA2, VIA3,
-                        label, mim_unit, mos, rect, resistor_unit, tap_strip, via, write_cell)
+from primitives import (MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RPM, VIA1, VIA2, VIA3, label,
+                        mim_unit, mos, pack_tracks, place_trunks, rect, resistor_unit, tap_strip,
+                        via, write_cell)
 
 # ==============================================================================
 # Devices
@@ -131,40 +132,6 @@ def rc_region(cell):
 
 
 # ==============================================================================
-# Channels and trunks
-# ==============================================================================
-def pack(spans):
-    """Track index of each net, nets sharing a track where they do not meet."""
-    ends = []
-    index = {}
-    for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for i, end in enumerate(ends):
-            if end + TRACK_GAP < lo:
-                index[net], ends[i] = i, hi
-                break
-        else:
-            index[net] = len(ends)
-            ends.append(hi)
-    return index
-
-
-def place_trunks(wanted, fixed):
-    """x of each trunk, near its wish and TRUNK_PITCH from every other."""
-    placed = dict(fixed)
-    for net, x in sorted(wanted.items(), key=lambda item: item[1]):
-        for step in range(200):
-            for candidate in (x + step * 0.1, x - step * 0.1):
-                candidate = round(candidate, 2)
-                if abs(candidate) < EDGE - 1.0 and \
-                        all(abs(candidate - other) >= TRUNK_PITCH for other in placed.values()):
-                    placed[net] = candidate
-                    break
-            if net in placed:
-                break
-    return placed
-
-
-# ==============================================================================
 # Top cell
 # ==============================================================================
 def draw(lib):
@@ -198,7 +165,7 @@ def draw(lib):
             wanted[net] = xs[len(xs) // 2]
     for net in fixed:
         wanted.pop(net, None)
-    trunk_x = place_trunks(wanted, fixed)
+    trunk_x = place_trunks(wanted, TRUNK_PITCH, EDGE - 1.0, fixed, order=float)
 
     spans = {}
     for name, channel in terminals.items():
@@ -208,7 +175,7 @@ def draw(lib):
             if net in PORTS_SIDE:
                 xs.append(PORTS_SIDE[net] * (EDGE - 0.2))
             spans[name][net] = (min(xs) - 0.2, max(xs) + 0.2)
-    tracks = {name: pack(spans[name]) for name in spans}
+    tracks = {name: pack_tracks(spans[name], TRACK_GAP) for name in spans}
 
     # --------------------------------------------------------------------------
     # Vertical plan from the ring's top strip

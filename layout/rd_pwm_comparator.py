@@ -2,8 +2,8 @@
 # ==============================================================================
 # rd_pwm_comparator.py: layout of the PWM comparator, drawn with gdstk
 # ==============================================================================
-from primitives import (MET1, MET2, MET3, NSDM, NWELL, VIA1, VIA2, label, mos, mos_width, rect,
-                        tap_ring, tap_strip, via, write_cell)
+from primitives import (MET1, MET2, MET3, NSDM, NWELL, VIA1, VIA2, finger_nets, label, mos,
+                        mos_width, rect, tap_ring, tap_strip, via, write_cell)
 
 # ==============================================================================
 # Devices
@@ -96,11 +96,6 @@ VIA1_PADS = {"lower": (0.26, 0.32), "upper": (0.32, 0.26)}
 VIA2_PADS = {"lower": (0.37, 0.30), "upper": (0.40, 0.40)}
 
 
-def columns_of(name):
-    kind, w, l, fingers, drain, gate, source = DEVICES[name]
-    return [source if i % 2 == 0 else drain for i in range(fingers + 1)]
-
-
 def place(names):
     """x of each device's left edge, the row centred on the axis."""
     widths = [mos_width(DEVICES[n][2], DEVICES[n][3]) for n in names]
@@ -129,7 +124,7 @@ def draw(lib):
         placed = place(names)
         sd_spans, gate_spans = {}, {}
         for name, x in placed:
-            for net in columns_of(name):
+            for net in finger_nets(DEVICES[name]):
                 sd_spans.setdefault(net, x)
             gate_spans.setdefault(DEVICES[name][5], x)
         plan.append((row, placed, tracks_of(sd_spans), tracks_of(gate_spans)))
@@ -172,7 +167,7 @@ def draw(lib):
         for name, x in placed:
             kind, w, l, fingers, drain, gate, source = DEVICES[name]
             unit = mos(cell, x, bases[row], w, l, kind, fingers)
-            for cx, net in zip(unit["columns"], columns_of(name)):
+            for cx, net in zip(unit["columns"], finger_nets(DEVICES[name])):
                 terminals.setdefault((row + ".sd", net), []).append((cx, unit["bottom"]))
             terminals.setdefault((row + ".g", gate), []).append(unit["gate"])
             half = max(half, abs(x), abs(x + mos_width(l, fingers)))
