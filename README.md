@@ -160,6 +160,22 @@ the carrier and the bias bank with the fingers of each device merged by
 
 ## 4. Results
 
+The table below still gives the run of cfc9fd8, with rd_integrator and
+rd_leg_driver drawn. A clean-clone run of f3d4c0b, with the four modulator
+blocks drawn too and the overload clamps in, ended SIGNOFF PASS for all six
+block configurations and SIGNOFF OPEN for `signoff/ridgedrive.toml`, whose
+only misses are the two project rows on the pending list (comparator_edges
+and overload_recovery). It took 30.9 minutes of wall time and 187.2 minutes
+of CPU, 127 of them in whole-circuit runs. Its row figures at their worst
+corner: offset mean -0.049 mV, offset sigma 3.05 mV (goal 9.20 mV), test-pin
+mean 0.214 mV and sigma 0.73 mV (goal 2.40 mV), THD 0.070%, pop 13.05 mV,
+efficiency 95.04% at slow_hot, quiescent current 140.3 uA at tt, loop phase
+margin 72.4 deg, gain 3.898 to 4.012, gain at 4 kHz 11.956 dB, model
+agreement -0.018 dB, THD ratio 0.97 to 1.15, CMFB margin 69.2 deg, startup
+58.1 us. The layout scripts of rd_bias and rd_carrier drew a different cell
+in each run until 63bc1d8 (doc/failures.rst entry 38), so that run's figures
+come from one of those draws.
+
 Every figure below comes from one run of `.ci/run` (`make check`, then
 `signoff run` on the three configurations side by side) on a clean clone of
 commit cfc9fd8 with an empty HOME and CI=true, alone on 8 cores. It took 26.0
