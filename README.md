@@ -174,7 +174,10 @@ margin 72.4 deg, gain 3.898 to 4.012, gain at 4 kHz 11.956 dB, model
 agreement -0.018 dB, THD ratio 0.97 to 1.15, CMFB margin 69.2 deg, startup
 58.1 us. The layout scripts of rd_bias and rd_carrier drew a different cell
 in each run until 63bc1d8 (doc/failures.rst entry 38), so that run's figures
-come from one of those draws.
+come from one of those draws. A clean-clone run of 63bc1d8, with repeatable
+layouts, gave the same verdicts in 29.3 minutes of wall time and 169.4
+minutes of CPU, 113.9 of them in whole-circuit runs (testpin at fast_cold the
+longest, 11.8 minutes), and a bridge offset goal of 9.27 mV.
 
 Every figure below comes from one run of `.ci/run` (`make check`, then
 `signoff run` on the three configurations side by side) on a clean clone of
