@@ -520,3 +520,17 @@ output, beside it, and the drawn carrier then ran at 498.8 kHz at fast_cold
 the order of the draw that the earlier runs had. The carrier's script now
 takes nets of equal rank in reverse name order, which gives that
 arrangement; why the swap moves the frequency so far was not found.
+
+39. First cuts of the drawn modulator blocks
+--------------------------------------------
+
+Each drawn block failed DRC or LVS once before it passed. In rd_carrier each
+resistor unit drew its own rpm and left 0.08 um gaps (rpm.2), so one rpm now
+covers each row; the TRI block sat 1 um too far right over the strap column
+and its met4 joins ran in the gaps between the four top plates without
+touching them, which LVS read as open plates; and the TRI label sat in a gap
+instead of on a plate. The kit's capm.10 rule keeps poly, li, met1, tap,
+diffusion and n-well edges from under a MIM, so the carrier's MIMs have a
+column of their own. rd_bias failed nsdm.1 with 0.35 um between the implants
+of its fingers, now one n+ implant over the row, and rd_leg_control failed
+diff/tap.10 where its VDD tap strip ran to the well edge, now 0.3 um in.
