@@ -191,8 +191,9 @@ runs with the loop open. MUTE is released 8 periods later unless TEST holds
 it. When EN falls, MUTE is asserted, and 8 periods later BEN falls and RST
 rises on one valley.
 
-The watchdog raises CLKBAD when no CLK edge has come for about 4 periods, and
-at power-up before the carrier runs. CLKBAD resets the sequencer, which takes
+The watchdog raises CLKBAD when no CLK edge has come for 4 to 8 periods (4.1
+to 7.4 over the locked corners, Block testbenches, section 2), longest at
+1.6 V, and at power-up before the carrier runs. CLKBAD resets the sequencer, which takes
 the legs low, shorts Cint and mutes at once. The reset state of every output
 is the safe state. With CLKBAD already low and the clock running, the
 synchronisers included, MUTE falls 19 carrier periods after EN (sequencer

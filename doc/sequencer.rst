@@ -23,7 +23,9 @@ Port   Dir   Function
 EN     in    enable request, asynchronous
 TEST   in    test mode request, asynchronous
 CLK    in    carrier clock, rising at the valley
-CLKBAD in    watchdog, high at power-up and after about 4 missing periods
+CLKBAD in    watchdog, high at power-up and after 4 to 8 missing periods
+             (4.1 to 7.4 over the locked corners, Block testbenches,
+             section 2), longest at 1.6 V
 ON     out   EN or busy, powers bias, OTA, carrier and comparators
 BEN    out   bridge enable, legs low when 0
 RST    out   shorts Cint when 1

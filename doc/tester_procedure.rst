@@ -227,10 +227,11 @@ tt          0.35 uA        fullscale_tt_0p05, supply power over VDD
 slow_hot    0.21 uA        fullscale_slow_hot_0p05, supply power over VDD
 =========== ============== ================================================
 
-The limit at test is 5 uA. It lies more than ten times above the simulated
-figures, which leaves room for the fast process (not simulated in shutdown),
-and it fails a bias mirror left on, which draws tens of microamperes. The
-limit belongs to this procedure, not to the specification.
+The limit at test is 5 uA, more than ten times the typical figures, and it
+fails a bias mirror left on, which draws tens of microamperes. A part of the
+fast process fails it, because the off leakage of the two PMOS bridge
+switches rises steeply there, so the limit holds for typical and slow parts
+only. The limit belongs to this procedure, not to the specification.
 
 5.3 Test-mode current
 ~~~~~~~~~~~~~~~~~~~~~
