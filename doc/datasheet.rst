@@ -193,8 +193,8 @@ rises on one valley.
 
 The watchdog raises CLKBAD when no CLK edge has come for 4 to 8 periods (4.1
 to 7.4 over the locked corners, Block testbenches, section 2), longest at
-1.6 V, and at power-up before the carrier runs. CLKBAD resets the sequencer, which takes
-the legs low, shorts Cint and mutes at once. The reset state of every output
+1.6 V, and at power-up before the carrier runs. CLKBAD resets the sequencer,
+which takes the legs low, shorts Cint and mutes at once. The reset state of every output
 is the safe state. With CLKBAD already low and the clock running, the
 synchronisers included, MUTE falls 19 carrier periods after EN (sequencer
 bench). In the whole circuit, where the carrier starts with EN, idle at tt on
